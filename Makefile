@@ -1,0 +1,62 @@
+# bottomplate-kit: one target a view. build/ is the only output folder.
+#   make signoff   build every cell, netlist and bench from source, then sign off
+#   make test      the project's own tests (tcltest), ending in 'N passed, N failed'
+SHELL := /bin/bash
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEMRC := $(CURDIR)/xschem/xschemrc
+BENCH_SCH := $(wildcard xschem/tb_*.sch)
+BENCH_SPICE := $(patsubst xschem/%.sch,build/benches/%.spice,$(BENCH_SCH))
+CONFIGS := primitives cspath regfile
+
+.PHONY: all deps lock cells benches timing views update-views test signoff characterise clean
+
+all: cells benches timing
+
+# Tools this project needs; installs what Debian or PyPI can give, fails on the rest.
+deps:
+	@tclsh tests/tools.tcl
+
+# Copies of the locked specification (never the pending list, which is the project's).
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# Every primitive cell: build/mag, build/gds and build/views/{xschem,spice}.
+cells: deps
+	@mkdir -p build
+	$(MAGIC) lib/build_cells.tcl < /dev/null > build/cells.log 2>&1 || { tail -30 build/cells.log; exit 1; }
+	@grep -c '^built ' build/cells.log | sed 's/^/cells built: /'
+
+# Benches netlisted from their xschem schematics.
+benches: deps cells $(BENCH_SPICE)
+build/benches/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/benches $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o build/benches -N $*.spice $< > build/benches/$*.xschem.log 2>&1 || { cat build/benches/$*.xschem.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The frame timing: chip sequences, control waveforms, the numbers table.
+timing:
+	@mkdir -p build/timing
+	tclsh design/frame_timing.tcl -out build/timing
+
+# Copy freshly built symbols and netlists into views/ (committed; signoff's rebuilt
+# check compares them with the next build).
+update-views: cells
+	rsync -r --delete build/views/xschem/ views/xschem/
+	rsync -r --delete build/views/spice/ views/spice/
+
+test: deps
+	tclsh tests/all.tcl
+
+signoff: all
+	@rc=0; for c in $(CONFIGS); do \
+	  signoff run signoff/$$c.toml || rc=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$rc
+
+characterise: all
+	@rc=0; for c in cspath_full regfile_full; do signoff run signoff/$$c.toml || rc=1; done; exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+# The primitive library's cells: three sizes of each generator (the size that the path
+# uses, a smaller and a larger one). Every cell here is listed in signoff/primitives.toml.
+# Read by lib/build_cells.tcl (make cells) and by the tests.
+
+namespace eval bpk::cells {
+    variable list {}
+    # the size of each role in the path
+    variable role [dict create]
+}
+
+# add NAME GENERATOR ?-option value ...?
+proc bpk::cells::add {name gen args} {
+    variable list
+    if {[dict exists $list $name]} { error "cells: $name is listed twice" }
+    dict set list $name [list $gen {*}$args]
+}
+
+proc bpk::cells::build {{only {}}} {
+    variable list
+    dict for {name call} $list {
+        if {[llength $only] && $name ni $only} continue
+        {*}[lindex $call 0] $name {*}[lrange $call 1 end]
+        puts "built $name"
+    }
+}
+
+# ---- tgate: the chopper's switch (tgate_ron is measured on it), the smallest, and the
+#      dump and reset switch
+bpk::cells::add tgate_n0p42_p0p84_l0p15    bpk::tgate -wn 0.42 -wp 0.84 -l 0.15
+bpk::cells::add tgate_n0p5_p1p0_l0p15      bpk::tgate -wn 0.5 -wp 1.0 -l 0.15
+bpk::cells::add tgate_n2p0_p4p0_l0p15_nf2  bpk::tgate -wn 2.0 -wp 4.0 -l 0.15 -nf 2
+dict set bpk::cells::role chopper tgate_n0p5_p1p0_l0p15
+
+# ---- guardring: p-tap, n-tap in n-well, n-tap over deep n-well; small, medium, the path's
+bpk::cells::add guardring_ptap_2p0x2p0_r0p29      bpk::guardring -type ptap -w 2.0 -h 2.0 -width 0.29
+bpk::cells::add guardring_ptap_10p0x6p0_r0p34     bpk::guardring -type ptap -w 10.0 -h 6.0 -width 0.34
+bpk::cells::add guardring_ptap_40p0x30p0_r0p5     bpk::guardring -type ptap -w 40.0 -h 30.0 -width 0.5
+bpk::cells::add guardring_ntap_2p0x2p0_r0p29      bpk::guardring -type ntap -w 2.0 -h 2.0 -width 0.29
+bpk::cells::add guardring_ntap_10p0x6p0_r0p34     bpk::guardring -type ntap -w 10.0 -h 6.0 -width 0.34
+bpk::cells::add guardring_ntap_40p0x30p0_r0p5     bpk::guardring -type ntap -w 40.0 -h 30.0 -width 0.5
+bpk::cells::add guardring_ntapdnw_3p0x3p0_r0p34   bpk::guardring -type ntap -dnw 1 -w 3.0 -h 3.0 -width 0.34
+bpk::cells::add guardring_ntapdnw_10p0x6p0_r0p34  bpk::guardring -type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34
+bpk::cells::add guardring_ntapdnw_40p0x30p0_r0p5  bpk::guardring -type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5
+
+# ---- diffpair_cc (issue 3): three sizes, the OTA input pair's first
+
+# ---- mirror_id (issue 3): three sizes, the path's first
+
+# ---- capmim_array (issue 4): the path's (four groups of 1 pF), a 2-group small one, a larger one
+
+# ---- shield_route and its crosstalk fixture shield_xtalk_* (issue 5)

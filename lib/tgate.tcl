@@ -1,0 +1,120 @@
+# bpk::tgate: a CMOS transmission gate, NMOS and PMOS in parallel between A and B.
+#
+# Floorplan, bottom to top (one column, as wide as the finger rows):
+#   VSS rail      p-tap strip, metal1           (NMOS body)
+#   EN  track     metal2, NMOS gate contacts just above it
+#   NMOS row      fingers A|B|A..., strips wired up to the A and B tracks
+#   A, B tracks   metal2, shared by both rows
+#   PMOS row      in the n-well, strips wired down to the A and B tracks
+#   ENB track     metal2, PMOS gate contacts just below it
+#   VDD rail      n-tap strip in the n-well, metal1 (PMOS body)
+# Ports: A B EN ENB VDD VSS.
+#
+# -wn and -wp are the total widths; with -nf fingers each finger is wn/nf wide.
+
+proc bpk::tgate {cellname args} {
+    set o [bpk::options bpk::tgate {
+        {wn len 1000 fet_width_min}
+        {wp len 2000 fet_width_min}
+        {l  len 150  poly_width}
+        {nf int 1    1 16}
+    } $args]
+    set nf [dict get $o nf]
+    set l [dict get $o l]
+    foreach side {n p} {
+        set total [dict get $o w$side]
+        if {$total % $nf != 0 || ($total / $nf) % [bpk::rules::get grid] != 0} {
+            error "bpk::tgate: -w$side: [bpk::nm_to_um $total] um does not split into $nf fingers on the [bpk::rules::get grid] nm grid"
+        }
+        set wf($side) [expr {$total / $nf}]
+        if {$wf($side) < [bpk::rules::get fet_width_min]} {
+            error "bpk::tgate: -w$side: [bpk::nm_to_um $total] um over $nf fingers is [bpk::nm_to_um $wf($side)] um a finger, below the minimum [bpk::nm_to_um [bpk::rules::get fet_width_min]] um ([bpk::rules::where fet_width_min])"
+        }
+    }
+
+    # rule values used by the floorplan
+    set via     [bpk::rules::get via1_width]
+    set m1v     [bpk::rules::get m1_via1_encl_one]
+    set m1s     [bpk::rules::get m1_space]
+    set m2s     [bpk::rules::get m2_space]
+    set cw      [bpk::rules::get contact_width]
+    set pge     [bpk::rules::get poly_gate_ext]
+    set pcd_n   [bpk::rules::get pc_diff_space]
+    set pcd_p   [expr {max($pcd_n, [bpk::rules::get pc_pdiff_space])}]
+    set nw_encl [bpk::rules::get nwell_pdiff_encl]
+    # a rail: a contacted tap with its metal1, twice the contact high
+    set rail_h  [expr {2 * $cw}]
+
+    set strips {}
+    set gates_n {}
+    set gates_p {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$i % 2 ? "B" : "A"}] }
+    for {set i 0} {$i < $nf} {incr i} { lappend gates_n EN; lappend gates_p ENB }
+    lassign [bpk::row_pitch $l] strip pitch
+    set width [expr {($nf + 1) * $strip + $nf * $l}]
+
+    # ---- place: y of every part, bottom to top
+    set vss_lo 0
+    set vss_hi $rail_h
+    set en_lo  [expr {$vss_hi + $m1s + $m1v}]
+    set en_hi  [expr {$en_lo + $via}]
+    set dn0    [expr {$en_hi + $pcd_n + $cw}]
+    set dn1    [expr {$dn0 + $wf(n)}]
+    set a_lo   [expr {$dn1 + $pge}]
+    set a_hi   [expr {$a_lo + $via}]
+    set b_lo   [expr {$a_hi + $m2s}]
+    set b_hi   [expr {$b_lo + $via}]
+    set dp0    [expr {$b_hi + $pge}]
+    set dp1    [expr {$dp0 + $wf(p)}]
+    set enb_lo [expr {$dp1 + $pcd_p + $cw}]
+    set enb_hi [expr {$enb_lo + $via}]
+    set vdd_lo [expr {$enb_hi + $m1v + $m1s}]
+    set vdd_hi [expr {$vdd_lo + $rail_h}]
+    # the n-well must clear the NMOS diffusion (diff/tap.9)
+    if {$dp0 - $nw_encl - $dn1 < [bpk::rules::get ndiff_nwell_space]} {
+        error "bpk::tgate: internal: n-well too close to the NMOS row"
+    }
+
+    bpk::begin $cellname
+    # ---- rows and their wiring
+    bpk::mos_row -type n -w $wf(n) -l $l -x 0 -y $dn0 -flip 1 \
+        -strips $strips -gates $gates_n \
+        -buses [list A [list $a_lo $a_hi] B [list $b_lo $b_hi] EN [list $en_lo $en_hi]]
+    bpk::mos_row -type p -w $wf(p) -l $l -x 0 -y $dp0 -flip 0 \
+        -strips $strips -gates $gates_p \
+        -buses [list A [list $a_lo $a_hi] B [list $b_lo $b_hi] ENB [list $enb_lo $enb_hi]]
+    # ---- body rails
+    bpk::tap_strip ptap 0 $vss_lo $width $vss_hi
+    bpk::tap_strip ntap 0 $vdd_lo $width $vdd_hi
+    bpk::paint nwell -$nw_encl [expr {$dp0 - $nw_encl}] [expr {$width + $nw_encl}] [expr {$vdd_hi + $nw_encl}]
+    # ---- tracks run the whole width, so the ports can be reached from either side
+    foreach {lo hi} [list $en_lo $en_hi $a_lo $a_hi $b_lo $b_hi $enb_lo $enb_hi] {
+        bpk::paint m2 0 $lo $width $hi
+    }
+    # ---- label
+    set ports {A B EN ENB VDD VSS}
+    bpk::pin A   m2 0 $a_lo $width $a_hi
+    bpk::pin B   m2 0 $b_lo $width $b_hi
+    bpk::pin EN  m2 0 $en_lo $width $en_hi
+    bpk::pin ENB m2 0 $enb_lo $width $enb_hi
+    bpk::pin VDD m1 0 $vdd_lo $width $vdd_hi
+    bpk::pin VSS m1 0 $vss_lo $width $vss_hi
+    bpk::finish
+
+    set gen "lib/tgate.tcl (bpk::tgate)"
+    set about "transmission gate, wn=[bpk::nm_to_um [dict get $o wn]] wp=[bpk::nm_to_um [dict get $o wp]] l=[bpk::nm_to_um $l] um, nf=$nf"
+    set lines [list \
+        [bpk::mos_line MN A EN B VSS n $wf(n) $l $nf] \
+        [bpk::mos_line MP A ENB B VDD p $wf(p) $l $nf]]
+    set spice [bpk::write_spice $cellname $ports $lines $gen $about]
+    set sym [bpk::write_sym $cellname $ports $gen $about]
+    return [dict create cell $cellname ports $ports spice $spice sym $sym \
+        width_um [bpk::nm_to_um $width] height_um [bpk::nm_to_um [expr {$vdd_hi + $nw_encl}]]]
+}
+
+# The cell name for a size: tgate_n1p0_p2p0_l0p15 (and _nf2 with fingers)
+proc bpk::tgate_name {wn wp l {nf 1}} {
+    set name "tgate_n[string map {. p} $wn]_p[string map {. p} $wp]_l[string map {. p} $l]"
+    if {$nf > 1} { append name _nf$nf }
+    return $name
+}
