@@ -23,7 +23,7 @@ lock:
 
 # Every primitive cell: build/mag, build/gds and build/views/{xschem,spice}.
 cells: deps
-	@mkdir -p build
+	@rm -rf build/mag build/gds build/views; mkdir -p build
 	$(MAGIC) lib/build_cells.tcl < /dev/null > build/cells.log 2>&1 || { tail -30 build/cells.log; exit 1; }
 	@grep -c '^built ' build/cells.log | sed 's/^/cells built: /'
 

@@ -24,12 +24,13 @@ proc bpk::cells::build {{only {}}} {
     }
 }
 
-# ---- tgate: the chopper's switch (tgate_ron is measured on it), the smallest, and the
-#      dump and reset switch
+# ---- tgate: the smallest (minimum widths), the chopper's switch (tgate_ron is measured on
+#      it: 1/2 um reads about 141 kOhm at ss 0 C 1.62 V where 0.5/1 um reads 439 kOhm, since
+#      narrow devices lose threshold margin), and the dump and reset switch
 bpk::cells::add tgate_n0p42_p0p84_l0p15    bpk::tgate -wn 0.42 -wp 0.84 -l 0.15
-bpk::cells::add tgate_n0p5_p1p0_l0p15      bpk::tgate -wn 0.5 -wp 1.0 -l 0.15
+bpk::cells::add tgate_n1p0_p2p0_l0p15      bpk::tgate -wn 1.0 -wp 2.0 -l 0.15
 bpk::cells::add tgate_n2p0_p4p0_l0p15_nf2  bpk::tgate -wn 2.0 -wp 4.0 -l 0.15 -nf 2
-dict set bpk::cells::role chopper tgate_n0p5_p1p0_l0p15
+dict set bpk::cells::role chopper tgate_n1p0_p2p0_l0p15
 
 # ---- guardring: p-tap, n-tap in n-well, n-tap over deep n-well; small, medium, the path's
 bpk::cells::add guardring_ptap_2p0x2p0_r0p29      bpk::guardring -type ptap -w 2.0 -h 2.0 -width 0.29

@@ -1,6 +1,6 @@
 # frame_timing.tcl -- frame timing of one PSCS path (package frame_timing 1.0)
 #
-# Hand analysis of the documents' low-frequency prototype (Mixed-Signal
+# Design analysis of the documents' low-frequency prototype (Mixed-Signal
 # Implementation of Analog Front-end and ADC for Compressive Sensing, part
 # "Low-Frequency Prototype with off-the-Shelf Components"): from S, delta f, M,
 # N, Tc and Tov it recomputes the frame, writes the chip sequences and the
@@ -14,7 +14,17 @@
 #   options: -S 100 -df_khz 2 -M 16 -N 4 -tc_us 36.5 -tov_us 5.6
 #            -reset_us 12 -dead_us 0.5 -sample_after_us 10 -trise_ns 1
 #   from Tcl: source design/frame_timing.tcl (or lappend auto_path design;
-#             package require frame_timing), then frame_timing::* procs.
+#             package require frame_timing), then frame_timing::* procs
+#             (frame, schedule, controls, check_controls, path_chips,
+#             window_integrals, full_scale_integral, alias_coherence, integ_pick).
+#
+# Files under -out (build/timing/; times are record times, levels 0/1):
+#   figures.txt                    every printed figure
+#   windows.txt                    window, integrator, start, end, hold-sample instant
+#   controls/INTA.pwl .. RSTB_B.pwl  the integrators' controls (the same for every path)
+#   chip_clock.pwl, chip_clock_edges.txt  the 200 kHz chip clock and its rise/fall times
+#   pathN/chips.txt, PHI.pwl, PHIB.pwl, phi_edges.txt, cspath_controls.spice
+#   integ/record.txt (x[m] of the integ record), input.spice, cspath_controls.spice
 #
 # Specification (the documents' table, design inputs in the first rows)
 #   | quantity         | formula               | value            | documents |
@@ -27,6 +37,10 @@
 #   | Tm               | Tc - Tov              | 30.9 us          | -         |
 #   | frame check      | Tc*(M - (M-1)*OVR)    | 500.0 us (refused beyond 0.1 % of T) |
 #   | delta t, f_s     | T/M, M/T              | 31.25 us, 32 kHz | same      |
+#   | samples a frame  | M*N                   | 64               | -         |
+#   | spur position    | f_chip*Tc             | 7.3, not an integer: no window null at f_chip |
+#   | real-band Nyquist| 2*f_max, f_max = (S - 1/2)*delta f | 398 kHz: the chip rate is about half |
+#   | 2*Tm - Tc        | one integrator's gap  | 25.3 us; reset + dead + hold to sample = 22.5 us fits |
 #
 # Choices made where the plan is silent (architecture parts 5.1 and 5.3):
 # - Units: SI inside (s, Hz, V, V*s); printed names carry their unit
@@ -42,7 +56,8 @@
 #   2*Tm - Tc - (reset + dead + sample_after) = 2.8 us lies between the sample
 #   and the reset, so the integrator never holds a reset state for long.
 #   Before window 0 both RST are high from t = 0 (the operating point is
-#   solved with every loop closed); RSTB stays high until dead before window 1.
+#   solved with every loop closed); RSTB stays high until dead before window 1
+#   (its first reset lasts 42.9 us; a reset longer than 12 us is still whole).
 #   After its last window an integrator holds to the end of the record, which
 #   stops 0.5 us after the last sample.
 # - Complements: INTx_B and RSTx_B are exact complements of INTx and RSTx (same
@@ -51,6 +66,9 @@
 #   (a break-before-make gap would leave the Gm copy open, the failure of design
 #   review row O1); the price is a make-before-break overlap of one ramp (1 ns)
 #   in which the copy's current is shared between integrator and VCM.
+#   check_controls refuses, at every breakpoint of a pair and between them,
+#   INT and dump both open (both below VDD/2), both closed (both above), and
+#   any pair whose sum is not VDD. The ramps must be shorter than the dead time.
 # - Edges: every edge is a linear ramp of trise (1 ns) centred on its nominal
 #   time, so nominal times are the VDD/2 crossings the ideal x[m] assumes.
 # - PWL values are normalised (0/1). Each path's include
@@ -317,9 +335,9 @@ proc frame_timing::seed_rule {count n_chips} {
             set d [expr {([dict get $index $seed] - [dict get $index $other]) % $lfsr_period}]
             if {$d < $span || $lfsr_period - $d < $span} {set ok 0; break}
         }
-        if {$ok} {lappend chosen [format 0x%04X $seed]}
+        if {$ok} {lappend chosen $seed}
     }
-    return $chosen
+    return [lmap seed $chosen {format 0x%04X $seed}]
 }
 
 proc frame_timing::seed_words {seed} {
@@ -560,6 +578,9 @@ proc frame_timing::schedule {fr args} {
     if {$sample_after_us < 0} {
         error "frame_timing: sample_after_us = $sample_after_us must not be negative"
     }
+    if {$trise_ns * 1e-3 >= $dead_us} {
+        error "frame_timing: trise_ns = $trise_ns: the control ramps must be shorter than the dead time ($dead_us us)"
+    }
     set reset [expr {$reset_us * 1e-6}]
     set dead [expr {$dead_us * 1e-6}]
     set sample_after [expr {$sample_after_us * 1e-6}]
@@ -754,14 +775,26 @@ proc frame_timing::check_controls {fr sched ctl args} {
             lappend probe $t0 [expr {($t0 + $t1) / 2.0}]
         }
         lappend probe [lindex $times end]
+        # integrate switch on INTx, dump switch on INTx_B: both open leaves
+        # the Gm copy floating (review O1), both closed ties the virtual
+        # ground to VCM; these are named before the general rule below
+        if {[string match INT* $x]} {
+            foreach t $probe {
+                set v [pwl_value [dict get $ctl $x] $t]
+                set vb [pwl_value [dict get $ctl $xb] $t]
+                if {$v < 0.5 && $vb < 0.5} {
+                    error [format "frame_timing: controls: %s and its dump %s both open at t = %.9g s" $x $xb $t]
+                }
+                if {$v > 0.5 && $vb > 0.5} {
+                    error [format "frame_timing: controls: %s and its dump %s both closed at t = %.9g s" $x $xb $t]
+                }
+            }
+        }
         foreach t $probe {
             set v [pwl_value [dict get $ctl $x] $t]
             set vb [pwl_value [dict get $ctl $xb] $t]
             if {abs($v + $vb - 1.0) > 1e-9} {
                 error [format "frame_timing: controls: %s and %s are not complementary at t = %.9g s (%g + %g of VDD)" $x $xb $t $v $vb]
-            }
-            if {[string match INT* $x] && $v < 0.5 && $vb < 0.5} {
-                error [format "frame_timing: controls: %s and its dump %s both open at t = %.9g s" $x $xb $t]
             }
             incr checked_points
         }
@@ -936,7 +969,7 @@ proc frame_timing::figures {d} {
         chips_per_frame [dict get $fr n_chips] chips "chips a frame" "f_chip·T" "-" \
         ovr_pct [num [expr {100 * [dict get $fr OVR]}]] % "OVR" "Tov/Tc" "15.34 %" \
         tm_us [num [expr {[dict get $fr Tm] * $us}]] us "window spacing Tm" "Tc − Tov" "-" \
-        frame_check_us [num [expr {[dict get $fr frame_check] * $us}]] us "frame check" "Tc·(M − (M−1)·OVR)" "T" \
+        frame_check_us [num [expr {[dict get $fr frame_check] * $us}]] us "frame check" "Tc·(M − (M−1)·OVR)" "= T" \
         frame_check_error_pct [num [expr {100 * [dict get $fr frame_check_error]}] 3] % "frame check against T" "limit ±0.1 %" "-" \
         dt_us [num [expr {[dict get $fr dt] * $us}]] us "Δt" "T/M" "31.25 µs" \
         fs_khz [num [expr {[dict get $fr fs] * $khz}]] kHz "f_s, a path (mean rate)" "M/T" "32 kHz" \
@@ -1016,7 +1049,7 @@ proc frame_timing::print_figures {rows {channel stdout}} {
 
 proc frame_timing::markdown {rows command} {
     set unit_map {us µs uV*s µV·s}
-    set out "Generated by `$command` (design/frame_timing.tcl at the documents' inputs); edit the script and regenerate, not this file.\n\n"
+    set out "Generated by `$command > docs/timing.md` (design/frame_timing.tcl at the documents' inputs); edit the script and regenerate, not this file.\n\n"
     set titles {
         frame {Frame timing of one path (Mixed-Signal Implementation of Analog Front-end and ADC for Compressive Sensing, part "Low-Frequency Prototype with off-the-Shelf Components"; f_chip = S/T as in part "Example of Spurious Frequency")}
         phases {Per-integrator phases (record time starts with a whole reset of both integrators)}
@@ -1037,6 +1070,9 @@ proc frame_timing::markdown {rows command} {
             if {$g ne $group} continue
             set u [string map $unit_map $unit]
             if {$u in {hex window path ratio}} {set u –}
+            # a bar inside a cell (|x|) would split the table
+            set quantity [string map {| \\|} $quantity]
+            set formula [string map {| \\|} $formula]
             if {$group eq "frame"} {
                 append out "| $quantity | $formula | $value | $u | $docs |\n"
             } else {
@@ -1162,7 +1198,7 @@ proc frame_timing::write_outputs {d dir command} {
     file copy -force [file join $dir path$ip cspath_controls.spice] [file join $idir cspath_controls.spice]
     set amplitude [expr {$full_scale_v / [llength $integ_tones_khz]}]
     set text "# generated by `$command`: integ record, tones [join $integ_tones_khz ,] kHz at [num [expr {$amplitude * 1e3}] 4] mV each, path $ip, seed [dict get $pk seed], phase [dict get $pk phase_deg] deg\n"
-    append text "# largest |x| = [num [expr {abs([dict get $pk x]) * 1e6}] 6] uV*s in window [dict get $pk window], [num [expr {100 * [dict get $pk fraction]}] 4] % of full scale\n"
+    append text "# largest |x| = [num [expr {abs([dict get $pk x]) * 1e6}] 6] uV*s in window [dict get $pk window], [num [expr {100 * [dict get $pk fraction]}] 5] % of full scale\n"
     append text "# window integrator sample_s x_vs (x = integral of r*Phi over the window; the bench multiplies by Gm/C)\n"
     foreach w [dict get $sc windows] x [dict get $pk xs] {
         append text [format "%d %s %.12g %.9e\n" [dict get $w m] [dict get $w integrator] [dict get $w sample] $x]
@@ -1216,6 +1252,8 @@ proc frame_timing::main {argv} {
         set rows [figures $d]
     }
     if {$mode eq "markdown"} {
+        # the table holds µ and ·: UTF-8 whatever the locale
+        fconfigure stdout -encoding utf-8
         puts -nonewline [markdown $rows $command]
     } else {
         print_figures $rows

@@ -58,7 +58,8 @@ proc bpk::size_tag {nm} {
 # ---------------------------------------------------------------- options
 
 # Parse ARGS against SPEC for generator GEN. SPEC is a list of option entries
-#   {name kind default ?min? ?max? ?why?}
+#   {name kind default ?min? ?max?}
+# The default is written as the user would write the value (a len in um).
 # kind: len (um, on grid, result in nm), int, enum (min holds the choices), list, bool,
 # str. min and max of a len are in nm (numbers or rule names from bpk::rules). An unknown
 # option, a missing value, a garbled number, a value off grid or past a limit fails with the
@@ -296,7 +297,8 @@ proc bpk::row_pitch {l} {
 # A lone gate whose net is its neighbour strip's (a dummy) takes its poly contact over that
 # strip and is tied to it in li, so a dummy has gate, source and drain on one net.
 # Returns a dict: x0 x1 (diffusion), gate_ext (the poly contact side's extent from the
-# diffusion edge), stub_x {net {x ...}}.
+# diffusion edge), stub_x {net {x ...}}, finger_x (each gate's centre, left to right) and
+# finger_y (the row's centre line).
 proc bpk::mos_row {args} {
     array set o {-type n -w 420 -l 150 -x 0 -y 0 -strips {} -gates {} -flip 0 -buses {}}
     array set o $args
@@ -443,8 +445,105 @@ proc bpk::mos_row {args} {
                 [expr {$xb + $via / 2 + [bpk::rules::get m2_via1_encl_one]}] $bhi
         }
     }
+    # where each gate finger sits (global nm, its centre), left to right, for centroid checks
+    set finger_x {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend finger_x [expr {$x0 + $strip + $i * $pitch + $l / 2.0}]
+    }
     return [dict create x0 $x0 x1 [expr {$x0 + $width}] width $width \
-        pc_lo $pc_lo pc_hi $pc_hi bar_hi $bar_hi pge $pge stub_x $stub_x gate_x $gate_x]
+        pc_lo $pc_lo pc_hi $pc_hi bar_hi $bar_hi pge $pge stub_x $stub_x gate_x $gate_x \
+        finger_x $finger_x finger_y [expr {$y0 + $w / 2.0}]]
+}
+
+# ---------------------------------------------------------------- matched rows
+
+# The nets of a matched row built from two-finger units S|g D g|S, with DUMMIES single
+# fingers at each end. Every unit boundary is a source strip, so units of different devices
+# sit side by side in any order (interdigitated or common-centroid); a dummy has gate,
+# source and drain on the source net (mos_row ties such a lone gate to its strip).
+#   units: list of {drain gate}, one a unit, left to right
+# Returns a dict: strips, gates (for mos_row) and owner (each gate's drain net, or
+# "dummy"), so a caller can find each device's fingers in the placement.
+proc bpk::unit_row {units source dummies} {
+    set strips [list $source]
+    set gates {}
+    set owner {}
+    for {set i 0} {$i < $dummies} {incr i} {
+        lappend gates $source; lappend owner dummy; lappend strips $source
+    }
+    foreach u $units {
+        lassign $u drain gate
+        lappend gates $gate $gate
+        lappend owner $drain $drain
+        lappend strips $drain $source
+    }
+    for {set i 0} {$i < $dummies} {incr i} {
+        lappend gates $source; lappend owner dummy; lappend strips $source
+    }
+    return [dict create strips $strips gates $gates owner $owner]
+}
+
+# The fingers of a placed row as {owner x y} (nm), from mos_row's result and unit_row's
+# owners; dummies left out.
+proc bpk::row_fingers {row owners} {
+    set out {}
+    foreach x [dict get $row finger_x] who $owners {
+        if {$who ne "dummy"} { lappend out [list $who $x [dict get $row finger_y]] }
+    }
+    return $out
+}
+
+# Centroid of each owner's fingers: a dict owner -> {x y count} (nm).
+proc bpk::centroids {fingers} {
+    set sum [dict create]
+    foreach f $fingers {
+        lassign $f who x y
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "bpk::centroids: finger '$f' has no x and y"
+        }
+        if {![dict exists $sum $who]} { dict set sum $who {0.0 0.0 0} }
+        lassign [dict get $sum $who] sx sy n
+        dict set sum $who [list [expr {$sx + $x}] [expr {$sy + $y}] [expr {$n + 1}]]
+    }
+    set out [dict create]
+    dict for {who s} $sum {
+        lassign $s sx sy n
+        dict set out $who [list [expr {$sx / $n}] [expr {$sy / $n}] $n]
+    }
+    return $out
+}
+
+# The distance (nm, the larger of |dx| and |dy|) between the centroids of A's and B's
+# fingers. Fails when either has no finger, or when their finger counts differ (a
+# common-centroid pair has equal devices).
+proc bpk::centroid_offset {fingers a b} {
+    set c [bpk::centroids $fingers]
+    foreach who [list $a $b] {
+        if {![dict exists $c $who]} { error "bpk::centroid_offset: no finger of $who" }
+    }
+    lassign [dict get $c $a] ax ay an
+    lassign [dict get $c $b] bx by bn
+    if {$an != $bn} {
+        error "bpk::centroid_offset: $a has $an fingers and $b has $bn"
+    }
+    return [expr {max(abs($ax - $bx), abs($ay - $by))}]
+}
+
+# A strap column: vertical metal1 from X0 to X1 (nm) joining the metal2 TRACKS it lists
+# ({lo hi} each) with a via1 at each; the tracks must reach across the column (the caller
+# paints them), and the column runs past the outer vias by the via's metal1 enclosure.
+# Matched cells draw one for each net on each side, placed so the layout's symmetry maps
+# one net's column onto the other's.
+proc bpk::strap_column {x0 x1 tracks} {
+    set m1v [bpk::rules::get m1_via1_encl_one]
+    set los {}; set his {}
+    foreach t $tracks {
+        lassign $t lo hi
+        bpk::via1 $x0 $lo $x1 $hi
+        lappend los $lo; lappend his $hi
+    }
+    bpk::paint m1 $x0 [expr {[tcl::mathfunc::min {*}$los] - $m1v}] \
+        $x1 [expr {[tcl::mathfunc::max {*}$his] + $m1v}]
 }
 
 # ---------------------------------------------------------------- writers

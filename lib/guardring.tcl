@@ -9,15 +9,15 @@
 #   -width       the tap's width
 #
 # The ring's lower left corner is at (0, 0); the inner box starts at (ring, ring) where
-# ring is the returned ring_um. Contacts run along each side; the corners stay uncut so the
+# ring is the returned ring_um; the tap's outer edge is at tap_um. Contacts run along each side; the corners stay uncut so the
 # side contacts keep their spacing.
 
 proc bpk::guardring {cellname args} {
     set o [bpk::options bpk::guardring {
         {type  enum ptap {ptap ntap}}
-        {w     len  5000 1}
-        {h     len  5000 1}
-        {width len  340  0}
+        {w     len  5.0  1}
+        {h     len  5.0  1}
+        {width len  0.34 0}
         {dnw   bool 0}
     } $args]
     set type [dict get $o type]
@@ -116,5 +116,5 @@ proc bpk::guardring {cellname args} {
     set spice [bpk::write_spice $cellname [list $net] {} $gen $about]
     set sym [bpk::write_sym $cellname [list $net] $gen $about]
     return [dict create cell $cellname ports [list $net] spice $spice sym $sym \
-        ring_um [bpk::nm_to_um $ring] width_um [bpk::nm_to_um $W] height_um [bpk::nm_to_um $H]]
+        ring_um [bpk::nm_to_um $ring] tap_um [bpk::nm_to_um $t0] width_um [bpk::nm_to_um $W] height_um [bpk::nm_to_um $H]]
 }

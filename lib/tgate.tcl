@@ -14,9 +14,9 @@
 
 proc bpk::tgate {cellname args} {
     set o [bpk::options bpk::tgate {
-        {wn len 1000 fet_width_min}
-        {wp len 2000 fet_width_min}
-        {l  len 150  poly_width}
+        {wn len 1.0  fet_width_min}
+        {wp len 2.0  fet_width_min}
+        {l  len 0.15 poly_width}
         {nf int 1    1 16}
     } $args]
     set nf [dict get $o nf]

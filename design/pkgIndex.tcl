@@ -1,0 +1,2 @@
+# Package index of design/: lappend auto_path design; package require frame_timing
+package ifneeded frame_timing 1.0 [list source [file join $dir frame_timing.tcl]]
