@@ -23,7 +23,7 @@ lock:
 
 # Every primitive cell: build/mag, build/gds and build/views/{xschem,spice}.
 cells: deps
-	@rm -rf build/mag build/gds build/views; mkdir -p build
+	@mkdir -p build
 	$(MAGIC) lib/build_cells.tcl < /dev/null > build/cells.log 2>&1 || { tail -30 build/cells.log; exit 1; }
 	@grep -c '^built ' build/cells.log | sed 's/^/cells built: /'
 
@@ -46,14 +46,17 @@ update-views: cells
 	rsync -r --delete build/views/xschem/ views/xschem/
 	rsync -r --delete build/views/spice/ views/spice/
 
-test: deps
+test: deps cells benches timing
 	tclsh tests/all.tcl
 
+# Each configuration signed off whole; its last line decides (only SIGNOFF PASS is signed off,
+# SIGNOFF OPEN means all that fails is on signoff/pending).
 signoff: all
 	@rc=0; for c in $(CONFIGS); do \
-	  signoff run signoff/$$c.toml || rc=1; \
+	  signoff run signoff/$$c.toml > build/signoff-$$c.log 2>&1; r=$$?; \
+	  grep -v '^        note' build/signoff-$$c.log | cut -c1-400; [ $$r -eq 0 ] || rc=1; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$rc
+	echo "== signoff/pending (open items)"; grep -v '^#' signoff/pending | grep -v '^ *$$'; exit $$rc
 
 characterise: all
 	@rc=0; for c in cspath_full regfile_full; do signoff run signoff/$$c.toml || rc=1; done; exit $$rc
