@@ -34,6 +34,7 @@ build/benches/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o build/benches -N $*.spice $< > build/benches/$*.xschem.log 2>&1 || { cat build/benches/$*.xschem.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$<: a symbol is missing (make update-views?)"; rm -f $@; exit 1; }
 
 # The frame timing: chip sequences, control waveforms, the numbers table.
 timing:

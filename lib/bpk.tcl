@@ -204,6 +204,34 @@ proc bpk::finish {} {
     cd $here
     gds nodatestamp yes
     gds write [file join $outdir gds $cell.gds]
+    bpk::steady_gds [file join $outdir gds $cell.gds]
+}
+
+# Magic's 'gds nodatestamp' zeroes the creation date of the library and its structures but
+# still writes the time of writing as their modification date: copy the zero date over it,
+# so the same parameters give the same bytes.
+proc bpk::steady_gds {file} {
+    set f [open $file rb]
+    set data [read $f]
+    close $f
+    set n [string length $data]
+    set pos 0
+    set out {}
+    while {$pos + 4 <= $n} {
+        binary scan $data @${pos}Sucucu len type kind
+        if {$len < 4 || $pos + $len > $n} { error "bpk::steady_gds: $file: broken record at byte $pos" }
+        set rec [string range $data $pos [expr {$pos + $len - 1}]]
+        # BGNLIB (1) and BGNSTR (5): twelve 2-byte integers, two dates of six
+        if {($type == 1 || $type == 5) && $kind == 2 && $len == 28} {
+            set rec [string cat [string range $rec 0 15] [string range $rec 4 15]]
+        }
+        lappend out $rec
+        incr pos $len
+        if {$type == 4} break   ;# ENDLIB
+    }
+    set f [open $file wb]
+    puts -nonewline $f [join $out {}][string range $data $pos end]
+    close $f
 }
 
 # ---------------------------------------------------------------- contacts
@@ -294,8 +322,8 @@ proc bpk::row_pitch {l} {
 #   -buses {net {ylo yhi} ...}  metal2 tracks (global y) that strips and gates of that net
 #                   reach with a metal1 stub and a via1; a net with no track gets no stub
 # Adjacent gates of one net share a poly bar and one poly contact at the bar's centre.
-# A lone gate whose net is its neighbour strip's (a dummy) takes its poly contact over that
-# strip and is tied to it in li, so a dummy has gate, source and drain on one net.
+# Gates at a row end whose net is the end strip's (dummies) take their poly contact over that
+# strip and are tied to it in li, so a dummy has gate, source and drain on one net.
 # Returns a dict: x0 x1 (diffusion), gate_ext (the poly contact side's extent from the
 # diffusion edge), stub_x {net {x ...}}, finger_x (each gate's centre, left to right) and
 # finger_y (the row's centre line).
@@ -377,16 +405,16 @@ proc bpk::mos_row {args} {
         set gr [expr {$x0 + $strip + $j * $pitch + $l}]
         set pcx [expr {($gl + $gr) / 2}]
         set tie ""
-        if {$i == $j} {
-            # a lone gate on its neighbour strip's net is a dummy: contact it over that strip
-            if {$net eq [lindex $o(-strips) $i]} {
-                set tie $i
-            } elseif {$net eq [lindex $o(-strips) [expr {$i + 1}]]} {
-                set tie [expr {$i + 1}]
-            }
-            if {$tie ne ""} {
-                set pcx [expr {$x0 + $tie * $pitch + $strip / 2}]
-            }
+        # gates at a row end on the end strip's net are dummies: contact them over that
+        # strip (the poly bar reaches past the strip, so only an end strip, with no gate
+        # beyond it, can take the contact)
+        if {$i == 0 && $net eq [lindex $o(-strips) 0]} {
+            set tie 0
+        } elseif {$j == $n - 1 && $net eq [lindex $o(-strips) $n]} {
+            set tie $n
+        }
+        if {$tie ne ""} {
+            set pcx [expr {$x0 + $tie * $pitch + $strip / 2}]
         }
         set pcx [bpk::snap_down [expr {$pcx - $cw / 2}]]
         set pcx1 [expr {$pcx + $cw}]
@@ -527,6 +555,17 @@ proc bpk::centroid_offset {fingers a b} {
         error "bpk::centroid_offset: $a has $an fingers and $b has $bn"
     }
     return [expr {max(abs($ax - $bx), abs($ay - $by))}]
+}
+
+# Fails unless A's and B's fingers share one centroid within the manufacturing grid;
+# returns the distance (nm).
+proc bpk::common_centroid {fingers a b} {
+    set off [bpk::centroid_offset $fingers $a $b]
+    set g [bpk::rules::get grid]
+    if {$off > $g} {
+        error "not common-centroid: the centroids of $a and $b are [format %.1f $off] nm apart (more than the $g nm grid)"
+    }
+    return $off
 }
 
 # A strap column: vertical metal1 from X0 to X1 (nm) joining the metal2 TRACKS it lists

@@ -5,7 +5,10 @@ set root [file dirname $here]
 lappend auto_path $here
 package require bpk
 set status 0
-foreach f [lsort [glob -nocomplain [file join $root cells *.tcl]]] {
+set files [lsort [glob -nocomplain [file join $root cells *.tcl]]]
+# cells/primitives.tcl defines bpk::cells::add: it comes first, then each generator's own file
+set first [file join $root cells primitives.tcl]
+foreach f [concat [list $first] [lsearch -all -inline -exact -not $files $first]] {
     if {[catch {source $f} msg]} {
         puts "cells: $f: $msg"
         puts $::errorInfo

@@ -72,6 +72,15 @@ namespace eval bpk::rules {
         via3_width        width    {via3.1 + 2 * via3.4} {v3/m3}
         via3_space        spacing  {via3.2 - 2 * via3.4}  {v3 v3}
         m3_via3_encl_one  surround {via3.5 - via3.4} {v3/m3}
+        m4_via3_encl      surround {met4.3 - via3.4} {v3/m4}
+        m4_mimcc_encl_one surround {met4.3 - via3.4} {mimcc/m4}
+        m4_area           area     met4.4a       {allm4}
+        mim_space         spacing  capm.2a       {*mimcap *mimcap}
+        m3_mim_encl       surround capm.3        {*mimcap *metal3}
+        mim_mimcc_encl    surround {capm.4 - via3.4} {*mimcc *mimcap}
+        mim_via3_space    spacing  {capm.5 - via3.4} {*mimcap via3}
+        mim_via2_space    spacing  {capm.8 - via2.4} {via2 *mimcap}
+        mim_m3_space      spacing  capm.11       {*metal3 *mimcap}
         m4_width          width    met4.1        {allm4}
         m4_space          spacing  met4.2        {allm4}
     }
@@ -83,6 +92,8 @@ namespace eval bpk::rules {
         nwell_dnwell_encl_in   1030  {nwell.5a: n-well overlap of deep n-well, inside}
         grid                   5     {manufacturing grid (x.1)}
         mim_width_min          2000  {capm.1: cap_mim_m3_1 minimum width, as the kit's generator states it}
+        mim_plate_space        1200  {capm.2b: bottom plates (MiM cap grown by capm.3) apart, the kit's KLayout deck}
+        mim_length_max         20000 {capm.6: MiM cap length or width at most 20 um, the kit's KLayout deck}
     }
 }
 

@@ -85,9 +85,11 @@ proc bpk_test::standard {prefix gen name args lenopt min numopt} {
     test $prefix-nokit-fails "$gen: the kit nokit is refused" -body {
         bpk_test::error_of [list {*}$gen ${name}_bad {*}$args -kit nokit]
     } -match glob -result "*-kit*nokit*"
-    test $prefix-same-bytes "$gen: the same parameters give the same bytes twice" -body {
+    test $prefix-same-bytes "$gen: the same parameters give the same bytes twice, a second apart" -body {
         {*}$gen ${name}_twice {*}$args
         set first [bpk_test::outputs ${name}_twice]
+        # past a second, so a time written into the GDS would show
+        after 1100
         {*}$gen ${name}_twice {*}$args
         expr {$first eq [bpk_test::outputs ${name}_twice]}
     } -result 1

@@ -1,0 +1,21 @@
+# shield_route (issue 5): three sizes of the shielded pair, the path's first, and the
+# crosstalk fixture that the shield_crosstalk row is measured on. Read by lib/build_cells.tcl
+# (make cells) and by the tests, after cells/primitives.tcl.
+
+# the path's PHI/PHIB route: metal2 with planes on metal1 and metal3, 300 um from the top
+# edge down to the choppers with one bend
+bpk::cells::add shield_route_m2pl_w0p2_s0p2_300um_b1  bpk::shield_route -layer m2 -planes 1 \
+    -width 0.2 -space 0.2 -swidth 0.34 -tie 20 -path {0 0 0 -200 100 -200}
+# the smallest: a short straight pair on metal3, shield wires only
+bpk::cells::add shield_route_m3_w0p3_s0p3_20um_b0     bpk::shield_route -layer m3 -planes 0 \
+    -width 0.3 -space 0.3 -swidth 0.34 -length 20
+# the largest: metal3 with planes on metal2 and metal4, 800 um with two bends
+bpk::cells::add shield_route_m3pl_w0p4_s0p3_800um_b2  bpk::shield_route -layer m3 -planes 1 \
+    -width 0.4 -space 0.3 -swidth 0.4 -tie 50 -path {0 0 300 0 300 -200 600 -200}
+dict set bpk::cells::role phi_route shield_route_m2pl_w0p2_s0p2_300um_b1
+
+# the crosstalk fixture: the path's cross-section, 100 um straight, a victim at the metal2
+# minimum space outside each shield (listed with parasitics = "rc")
+bpk::cells::add shield_xtalk_m2pl_w0p2_s0p2_100um     bpk::shield_xtalk -layer m2 -planes 1 \
+    -width 0.2 -space 0.2 -swidth 0.34 -tie 20 -length 100
+dict set bpk::cells::role xtalk_fixture shield_xtalk_m2pl_w0p2_s0p2_100um

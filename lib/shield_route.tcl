@@ -1,0 +1,526 @@
+# bpk::shield_route: a shielded differential pair (P, N) along a Manhattan path, and
+# bpk::shield_xtalk: the crosstalk fixture of the shield_crosstalk row, drawn by the same code.
+#
+# Cross-section, looking along the path (u is the offset to the left of the direction of
+# travel, the centreline at u = 0):
+#
+#       u = +W/2  SHIELD   -swidth wide, on -layer
+#                 space    -space
+#                 P        -width
+#                 space
+#                 N        -width
+#                 space
+#       u = -W/2  SHIELD   -swidth
+#
+#   W = 2 swidth + 2 width + 3 space; left out, -width and -space are the route layer's
+#   minimum width and spacing and -swidth the narrowest wire that holds its vias. With
+#   -planes 1 (the default), a plane of SHIELD on the layer below
+#   and one on the layer above cover the whole width W; via stacks (lower via, then upper
+#   via, side by side along the wire) tie each shield wire to both planes at both ends of the
+#   path and at most -tie apart between them. With -planes 0, a strap on the layer below
+#   crosses under the pair at each end and a via ties each shield wire to it.
+#   Route layers: m2 (planes m1, m3) or m3 (planes m2, m4).
+#
+# Bends: every wire keeps its offset, so the shields stay continuous and every spacing holds
+# through a bend (the wires turn as concentric L shapes with square corners).
+#
+# Ports: P N SHIELD, labelled at both ends of the path on -layer (P and N on their wires,
+# SHIELD on both shield wires), so the path ties the shield to its ground at either end.
+#
+# The fixture (bpk::shield_xtalk) is the same cross-section, straight and -length long
+# (100 um for the row), with a VICTIM wire on -layer at -vspace (the layer's minimum space
+# by default) outside each shield: VICTIM_P on the P side, VICTIM_N on the N side, two
+# ports, each loaded on its own by the bench. Ports: P N SHIELD VICTIM_P VICTIM_N.
+
+namespace eval bpk::shield {
+    # the route layer's neighbours: the plane layers and the vias that tie them to the shield
+    #   layer  below above  via_below via_above
+    variable stack {
+        m2     m1    m3     via1      via2
+        m3     m2    m4     via2      via3
+    }
+    # how far a metal must cover a via (nm), as Magic draws the via (cut plus its own
+    # enclosure): {all-round one-pair}; the one-pair part goes along the wire. Names are
+    # those of lib/rules.tcl where it has them; the rest are read from the tech file below.
+    variable encl {
+        via1/m1 {0 m1_via1_encl_one}
+        via1/m2 {0 m2_via1_encl_one}
+        via2/m2 {0 m2_via2_encl_one}
+        via2/m3 {m3_via2_encl 0}
+        via3/m3 {0 m3_via3_encl_one}
+        via3/m4 {m4_via3_encl 0}
+    }
+    # the widest wire drawn: past 3 um the wide-metal spacing rules (met2.3b, met3.3d) apply
+    variable wide_max 3000
+}
+
+# A rule by name (lib/rules.tcl's), or a number given as it is.
+proc bpk::shield::rule {name} {
+    if {[string is integer -strict $name]} { return $name }
+    return [bpk::rules::get $name]
+}
+
+# How far the metal MET must cover VIA (nm): {all-round one-pair}.
+proc bpk::shield::via_encl {via met} {
+    variable encl
+    if {![dict exists $encl $via/$met]} { error "bpk::shield: $via does not reach $met" }
+    lassign [dict get $encl $via/$met] all one
+    return [list [bpk::shield::rule $all] [bpk::shield::rule $one]]
+}
+
+# Layers of a route on LAYER: {below above via_below via_above}
+proc bpk::shield::layers {layer} {
+    variable stack
+    foreach {l b a vb va} $stack {
+        if {$l eq $layer} { return [list $b $a $vb $va] }
+    }
+    error "bpk::shield: no layer stack for '$layer'"
+}
+
+# ---------------------------------------------------------------- cross-section
+
+# Parse and check the cross-section options shared by the route and the fixture. Returns
+# the option dict with these added: bands {net ulo uhi ...} on the route layer, plane
+# {ulo uhi}, W, the stack's sizes (stack_len, stack_gap, vias), the smallest shield width.
+proc bpk::shield::section {gen o {given {}}} {
+    variable wide_max
+    set layer [dict get $o layer]
+    if {![dict exists $given -width]} { dict set o width [bpk::rules::get ${layer}_width] }
+    if {![dict exists $given -space]} { dict set o space [bpk::rules::get ${layer}_space] }
+    set w [dict get $o width]
+    set s [dict get $o space]
+    set sw [dict get $o swidth]
+    bpk::check_range "$gen: -width" $w ${layer}_width $wide_max um
+    bpk::check_range "$gen: -space" $s ${layer}_space "" um
+    lassign [bpk::shield::layers $layer] below above vb va
+    # a shield wire carries its vias across its whole width: it covers them with the route
+    # layer's all-round enclosure, and the plane or end strap (flush with the shield's outer
+    # edge) covers them with its own. With planes: both vias; without: the lower via of the
+    # end straps that join the two shield wires.
+    set sw_min [bpk::rules::get ${layer}_width]
+    set vias [expr {[dict get $o planes] ? [list $vb $below $va $above] : [list $vb $below]}]
+    foreach {via plane} $vias {
+        set vw [bpk::rules::get ${via}_width]
+        lassign [bpk::shield::via_encl $via $layer] own_all -
+        lassign [bpk::shield::via_encl $via $plane] plane_all -
+        set sw_min [expr {max($sw_min, $vw + 2 * max($own_all, $plane_all))}]
+    }
+    if {![dict exists $given -swidth]} { set sw $sw_min; dict set o swidth $sw }
+    if {$sw < $sw_min} {
+        set why [expr {[dict get $o planes] ? "a via stack to the planes fits across the shield wire" : "the via to the end strap fits across the shield wire"}]
+        error "$gen: -swidth: [bpk::nm_to_um $sw] um is below the minimum [bpk::nm_to_um $sw_min] um ($why)"
+    }
+    bpk::check_range "$gen: -swidth" $sw $sw_min $wide_max um
+
+    set W [expr {2 * $sw + 2 * $w + 3 * $s}]
+    # the centreline splits W; every edge stays on the grid
+    set Wr [bpk::snap_down [expr {$W / 2}]]
+    set top [expr {$W - $Wr}]
+    set u $top
+    set bands {}
+    foreach {net wid} [list SHIELD $sw P $w N $w SHIELD $sw] {
+        if {[llength $bands]} { set u [expr {$u - $s}] }
+        lappend bands $net [expr {$u - $wid}] $u
+        set u [expr {$u - $wid}]
+    }
+    # the via stack along a shield wire: lower via, a gap, upper via; the metals' one-pair
+    # enclosures lie along the wire
+    set gap 0
+    set along 0
+    foreach via [list $vb $va] {
+        set gap [expr {max($gap, [bpk::rules::get ${via}_space])}]
+        foreach met [list $below $layer $above] {
+            if {[catch {bpk::shield::via_encl $via $met} e]} continue
+            set along [expr {max($along, [lindex $e 0] + [lindex $e 1])}]
+        }
+    }
+    set stack_len [expr {[bpk::rules::get ${vb}_width] + $gap + [bpk::rules::get ${va}_width]}]
+    # the end of a wire: a label square, the enclosure, then the end's via stack
+    set lab [expr {max($w, $sw)}]
+    set end_zone [expr {$lab + 2 * $along + $stack_len}]
+    # the largest spacing of the layers drawn: bends and separate legs keep it
+    set space_max [bpk::rules::get ${layer}_space]
+    if {[dict get $o planes]} {
+        foreach l [list $below $above] {
+            set space_max [expr {max($space_max, [bpk::rules::get ${l}_space])}]
+        }
+    }
+    dict set o below $below
+    dict set o above $above
+    dict set o via_below $vb
+    dict set o via_above $va
+    dict set o bands $bands
+    dict set o plane [list [expr {-$Wr}] $top]
+    dict set o W $W
+    dict set o sw_min $sw_min
+    dict set o stack_gap $gap
+    dict set o stack_along $along
+    dict set o stack_len $stack_len
+    dict set o lab $lab
+    dict set o end_zone $end_zone
+    dict set o space_max $space_max
+    return $o
+}
+
+# ---------------------------------------------------------------- the path
+
+# The path's points as a list of {x y} in nm (-length: a straight path along x). Checks:
+# pairs of numbers on the grid, two points or more, every segment horizontal or vertical,
+# every inner point a 90 degree bend (bpk::shield::check_path checks lengths and clearances).
+proc bpk::shield::path_points {gen o} {
+    set raw [dict get $o path]
+    set len [dict get $o length]
+    if {[llength $raw] && $len > 0} {
+        error "$gen: -path and -length: give one of them (-length draws a straight path along x)"
+    }
+    if {![llength $raw]} {
+        if {$len <= 0} { error "$gen: -length: give a length (um) or a -path" }
+        return [list [list 0 0] [list $len 0]]
+    }
+    if {[llength $raw] % 2 != 0 || [llength $raw] < 4} {
+        error "$gen: -path: '$raw' is not a list of two or more points (x y x y ... in um)"
+    }
+    set pts {}
+    foreach {x y} $raw {
+        lappend pts [list [bpk::um_to_nm "$gen: -path" $x] [bpk::um_to_nm "$gen: -path" $y]]
+    }
+    set n [llength $pts]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lindex $pts $i] x0 y0
+        lassign [lindex $pts $i+1] x1 y1
+        if {($x0 == $x1) == ($y0 == $y1)} {
+            error "$gen: -path: segment [expr {$i + 1}] from ([bpk::nm_to_um $x0], [bpk::nm_to_um $y0]) to ([bpk::nm_to_um $x1], [bpk::nm_to_um $y1]) um is not horizontal or vertical"
+        }
+    }
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set d0 [bpk::shield::dir [lindex $pts $i-1] [lindex $pts $i]]
+        set d1 [bpk::shield::dir [lindex $pts $i] [lindex $pts $i+1]]
+        if {[lindex $d0 0] * [lindex $d1 0] + [lindex $d0 1] * [lindex $d1 1] != 0} {
+            error "$gen: -path: point [expr {$i + 1}] is no 90 degree bend (drop it, or turn)"
+        }
+    }
+    return $pts
+}
+
+proc bpk::shield::dir {a b} {
+    lassign $a x0 y0
+    lassign $b x1 y1
+    return [list [expr {$x1 > $x0 ? 1 : ($x1 < $x0 ? -1 : 0)}] [expr {$y1 > $y0 ? 1 : ($y1 < $y0 ? -1 : 0)}]]
+}
+
+# The left normal of a direction
+proc bpk::shield::normal {d} {
+    lassign $d dx dy
+    return [list [expr {-$dy}] $dx]
+}
+
+# The point at offset U beside vertex K of the path: at an end, along the end segment's
+# normal; at a bend, along both normals (the corner of the offset line).
+proc bpk::shield::offset_point {pts k u} {
+    set n [llength $pts]
+    lassign [lindex $pts $k] x y
+    set sx 0; set sy 0
+    if {$k > 0} {
+        lassign [bpk::shield::normal [bpk::shield::dir [lindex $pts $k-1] [lindex $pts $k]]] nx ny
+        incr sx $nx; incr sy $ny
+    }
+    if {$k < $n - 1} {
+        lassign [bpk::shield::normal [bpk::shield::dir [lindex $pts $k] [lindex $pts $k+1]]] nx ny
+        incr sx $nx; incr sy $ny
+    }
+    return [list [expr {$x + $u * $sx}] [expr {$y + $u * $sy}]]
+}
+
+# The rectangle of a band {ulo uhi} along segment I: the bounding box of its offset corners
+# at both ends (at a bend it runs to the band's outer corner, so the two segments' pieces
+# form one L).
+proc bpk::shield::band_rect {pts i ulo uhi} {
+    set xs {}; set ys {}
+    foreach k [list $i [expr {$i + 1}]] {
+        foreach u [list $ulo $uhi] {
+            lassign [bpk::shield::offset_point $pts $k $u] x y
+            lappend xs $x; lappend ys $y
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# A box on segment I from T0 to T1 along it (nm from vertex I) and ULO to UHI across.
+proc bpk::shield::seg_box {pts i t0 t1 ulo uhi} {
+    lassign [lindex $pts $i] x y
+    lassign [bpk::shield::dir [lindex $pts $i] [lindex $pts $i+1]] dx dy
+    lassign [bpk::shield::normal [list $dx $dy]] nx ny
+    set xs {}; set ys {}
+    foreach t [list $t0 $t1] {
+        foreach u [list $ulo $uhi] {
+            lappend xs [expr {$x + $t * $dx + $u * $nx}]
+            lappend ys [expr {$y + $t * $dy + $u * $ny}]
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+proc bpk::shield::seg_len {pts i} {
+    lassign [lindex $pts $i] x0 y0
+    lassign [lindex $pts $i+1] x1 y1
+    return [expr {abs($x1 - $x0) + abs($y1 - $y0)}]
+}
+
+# Segment lengths and clearances: each end segment holds its half of a bend, the label and
+# the end's via stack; an inner segment holds two half bends; segments that do not meet
+# keep the layers' largest spacing between their bundles.
+proc bpk::shield::check_path {gen o pts} {
+    set W [dict get $o W]
+    lassign [dict get $o plane] ulo uhi
+    set half [expr {max(-$ulo, $uhi)}]
+    set n [expr {[llength $pts] - 1}]
+    set smax [dict get $o space_max]
+    for {set i 0} {$i < $n} {incr i} {
+        set L [bpk::shield::seg_len $pts $i]
+        set need 0
+        foreach k [list $i [expr {$i + 1}]] {
+            if {$k == 0 || $k == $n} {
+                incr need [dict get $o end_zone]
+            } else {
+                # half a bend, and half the spacing kept from the next segment's far side
+                incr need [expr {$half + ($smax + 1) / 2}]
+            }
+        }
+        if {$n == 1} { set need [expr {max($need, 2 * [dict get $o end_zone])}] }
+        if {$L < $need} {
+            error "$gen: -path: segment [expr {$i + 1}] is [bpk::nm_to_um $L] um, below the [bpk::nm_to_um $need] um its bends and end stacks need"
+        }
+    }
+    set rects {}
+    for {set i 0} {$i < $n} {incr i} { lappend rects [bpk::shield::band_rect $pts $i $ulo $uhi] }
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 2}]} {$j < $n} {incr j} {
+            lassign [lindex $rects $i] ax0 ay0 ax1 ay1
+            lassign [lindex $rects $j] bx0 by0 bx1 by1
+            set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+            set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+            if {max($gx, $gy) < $smax} {
+                error "$gen: -path: segments [expr {$i + 1}] and [expr {$j + 1}] come within [bpk::nm_to_um $smax] um of each other"
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- drawing
+
+# Draw the route along PTS (in the open cell): wires, planes, via stacks, port labels at
+# both ends. Labels P, N, SHIELD are declared first, so they are ports 1 to 3.
+proc bpk::shield::draw {o pts} {
+    set layer [dict get $o layer]
+    set n [expr {[llength $pts] - 1}]
+    set bands [dict get $o bands]
+    lassign [dict get $o plane] plo phi
+    # ---- wires: the pair and its two shield wires, segment by segment
+    foreach {net ulo uhi} $bands {
+        for {set i 0} {$i < $n} {incr i} {
+            bpk::paint $layer {*}[bpk::shield::band_rect $pts $i $ulo $uhi]
+        }
+    }
+    # ---- planes on the layers below and above, over the whole width
+    if {[dict get $o planes]} {
+        foreach pl [list [dict get $o below] [dict get $o above]] {
+            for {set i 0} {$i < $n} {incr i} {
+                bpk::paint $pl {*}[bpk::shield::band_rect $pts $i $plo $phi]
+            }
+        }
+        bpk::shield::ties $o $pts
+    } else {
+        bpk::shield::end_straps $o $pts
+    }
+    # ---- labels: a square of each wire at each end of the path
+    set lab [dict get $o lab]
+    set last [expr {$n - 1}]
+    set Llast [bpk::shield::seg_len $pts $last]
+    set ends [list 0 0 $lab $last [expr {$Llast - $lab}] $Llast]
+    foreach {i t0 t1} $ends {
+        foreach want {P N SHIELD} {
+            foreach {net ulo uhi} $bands {
+                if {$net ne $want} continue
+                bpk::pin $net $layer {*}[bpk::shield::seg_box $pts $i $t0 $t1 $ulo $uhi]
+            }
+        }
+    }
+}
+
+# Via stacks on both shield wires: on every segment, one at each end of its straight part
+# (so at both ends of the path) and evenly between them, at most -tie apart.
+proc bpk::shield::ties {o pts} {
+    set n [expr {[llength $pts] - 1}]
+    set vb [dict get $o via_below]
+    set va [dict get $o via_above]
+    set wb [bpk::rules::get ${vb}_width]
+    set wa [bpk::rules::get ${va}_width]
+    set gap [dict get $o stack_gap]
+    set along [dict get $o stack_along]
+    set len [dict get $o stack_len]
+    set pitch [dict get $o tie]
+    lassign [dict get $o plane] plo phi
+    set half [expr {max(-$plo, $phi)}]
+    for {set i 0} {$i < $n} {incr i} {
+        set L [bpk::shield::seg_len $pts $i]
+        set a [expr {$i == 0 ? [dict get $o lab] : $half}]
+        set b [expr {$i == $n - 1 ? $L - [dict get $o lab] : $L - $half}]
+        set t0 [expr {$a + $along}]
+        set t1 [expr {$b - $along - $len}]
+        if {$t1 < $t0} continue
+        set k [expr {max(1, int(ceil(double($t1 - $t0) / $pitch)))}]
+        set ts {}
+        for {set j 0} {$j <= $k} {incr j} {
+            lappend ts [bpk::snap_down [expr {$t0 + ($t1 - $t0) * $j / $k}]]
+        }
+        foreach t [lsort -integer -unique $ts] {
+            foreach {net ulo uhi} [dict get $o bands] {
+                if {$net ne "SHIELD"} continue
+                # each via centred across the shield wire
+                set cb [bpk::snap_down [expr {$ulo + ($uhi - $ulo - $wb) / 2}]]
+                set ca [bpk::snap_down [expr {$ulo + ($uhi - $ulo - $wa) / 2}]]
+                bpk::paint $vb {*}[bpk::shield::seg_box $pts $i $t [expr {$t + $wb}] $cb [expr {$cb + $wb}]]
+                set ta [expr {$t + $wb + $gap}]
+                bpk::paint $va {*}[bpk::shield::seg_box $pts $i $ta [expr {$ta + $wa}] $ca [expr {$ca + $wa}]]
+            }
+        }
+    }
+}
+
+# Without planes: at each end of the path, past the label, a strap on the layer below runs
+# across the whole width under the pair, and a lower via ties each shield wire to it, so the
+# two shield wires are one net in the cell, tied at both ends as the planes would tie them.
+proc bpk::shield::end_straps {o pts} {
+    set n [expr {[llength $pts] - 1}]
+    set vb [dict get $o via_below]
+    set below [dict get $o below]
+    set wb [bpk::rules::get ${vb}_width]
+    set along [dict get $o stack_along]
+    set lab [dict get $o lab]
+    lassign [dict get $o plane] plo phi
+    set last [expr {$n - 1}]
+    set Llast [bpk::shield::seg_len $pts $last]
+    # strap: the via and its enclosure along the wire, from just past the label inward
+    set strap_len [expr {$wb + 2 * $along}]
+    foreach {i ts} [list 0 $lab $last [expr {$Llast - $lab - $strap_len}]] {
+        bpk::paint $below {*}[bpk::shield::seg_box $pts $i $ts [expr {$ts + $strap_len}] $plo $phi]
+        set tv [expr {$ts + $along}]
+        foreach {net ulo uhi} [dict get $o bands] {
+            if {$net ne "SHIELD"} continue
+            set c [bpk::snap_down [expr {$ulo + ($uhi - $ulo - $wb) / 2}]]
+            bpk::paint $vb {*}[bpk::shield::seg_box $pts $i $tv [expr {$tv + $wb}] $c [expr {$c + $wb}]]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- generators
+
+# the cross-section's options, shared by the route and the fixture (defaults in um, as the
+# user writes them; limits in nm). -width, -space and -swidth left out take their smallest
+# legal value on the route layer (bpk::shield::section); given, they are checked against it.
+proc bpk::shield::section_spec {} {
+    return {
+        {layer  enum m2   {m2 m3}}
+        {width  len  0    0}
+        {space  len  0    0}
+        {swidth len  0    0}
+        {planes bool 1}
+        {tie    len  20   2000}
+    }
+}
+
+proc bpk::shield::about {o} {
+    set pl [expr {[dict get $o planes] ? ", planes on [dict get $o below] and [dict get $o above] tied every [bpk::nm_to_um [dict get $o tie]] um or less" : ", no planes"}]
+    return "P/N [bpk::nm_to_um [dict get $o width]] um wide at [bpk::nm_to_um [dict get $o space]] um space on [dict get $o layer], shield wires [bpk::nm_to_um [dict get $o swidth]] um$pl"
+}
+
+# bpk::shield_route CELL ?-path {x y ...} | -length L? ?-layer m2|m3? ?-width? ?-space?
+#     ?-swidth? ?-planes 0|1? ?-tie?
+proc bpk::shield_route {cellname args} {
+    set gen bpk::shield_route
+    set o [bpk::options $gen [list \
+        {path   list {}} \
+        {length len  0 0} \
+        {*}[bpk::shield::section_spec]] $args]
+    set o [bpk::shield::section $gen $o [bpk::shield::pick $args {-width -space -swidth}]]
+    set pts [bpk::shield::path_points $gen $o]
+    bpk::shield::check_path $gen $o $pts
+
+    bpk::begin $cellname
+    bpk::shield::draw $o $pts
+    bpk::finish
+
+    set total 0
+    for {set i 0} {$i < [llength $pts] - 1} {incr i} { incr total [bpk::shield::seg_len $pts $i] }
+    set bends [expr {[llength $pts] - 2}]
+    set ports {P N SHIELD}
+    set file "lib/shield_route.tcl (bpk::shield_route)"
+    set about "shielded pair, [bpk::nm_to_um $total] um with $bends bends; [bpk::shield::about $o]"
+    # no device: P, N and SHIELD are wires; the extracted parasitics are the cell's content
+    set spice [bpk::write_spice $cellname $ports {} $file $about]
+    set sym [bpk::write_sym $cellname $ports $file $about]
+    return [dict create cell $cellname ports $ports spice $spice sym $sym \
+        length_um [bpk::nm_to_um $total] bends $bends width_um [bpk::nm_to_um [dict get $o W]] \
+        points [lmap p $pts {lmap c $p {bpk::nm_to_um $c}}]]
+}
+
+# bpk::shield_xtalk CELL ?-length L? ?cross-section options? ?-vspace? ?-vwidth?
+# The route straight along x from (0, 0), with a victim wire outside each shield.
+proc bpk::shield_xtalk {cellname args} {
+    set gen bpk::shield_xtalk
+    set o [bpk::options $gen [list \
+        {length len  100 0} \
+        {*}[bpk::shield::section_spec] \
+        {vspace len  0 0} \
+        {vwidth len  0 0}] $args]
+    set layer [dict get $o layer]
+    # the victim: at the layer's minimum space and width unless given
+    foreach {opt rule} [list vspace ${layer}_space vwidth ${layer}_width] {
+        if {[dict get $o $opt] == 0 && ![dict exists [bpk::shield::pick $args [list -$opt]] -$opt]} {
+            dict set o $opt [bpk::rules::get $rule]
+        }
+        bpk::check_range "$gen: -$opt" [dict get $o $opt] $rule [expr {$opt eq "vwidth" ? $bpk::shield::wide_max : ""}] um
+    }
+    dict set o path {}
+    set o [bpk::shield::section $gen $o [bpk::shield::pick $args {-width -space -swidth}]]
+    set pts [bpk::shield::path_points $gen $o]
+    bpk::shield::check_path $gen $o $pts
+    set L [dict get $o length]
+    lassign [dict get $o plane] plo phi
+    set vs [dict get $o vspace]
+    set vw [dict get $o vwidth]
+
+    bpk::begin $cellname
+    bpk::shield::draw $o $pts
+    # ---- victims: the whole length, at -vspace outside each shield wire
+    set vp [list 0 [expr {$phi + $vs}] $L [expr {$phi + $vs + $vw}]]
+    set vn [list 0 [expr {$plo - $vs - $vw}] $L [expr {$plo - $vs}]]
+    bpk::paint $layer {*}$vp
+    bpk::paint $layer {*}$vn
+    # labelled at the driven end (x = 0), where the bench loads them
+    set lab [dict get $o lab]
+    bpk::pin VICTIM_P $layer 0 [lindex $vp 1] $vw [lindex $vp 3]
+    bpk::pin VICTIM_N $layer 0 [lindex $vn 1] $vw [lindex $vn 3]
+    bpk::finish
+
+    set ports {P N SHIELD VICTIM_P VICTIM_N}
+    set file "lib/shield_route.tcl (bpk::shield_xtalk)"
+    set about "crosstalk fixture: shielded pair [bpk::nm_to_um $L] um straight, [bpk::shield::about $o]; victim wires [bpk::nm_to_um $vw] um wide at [bpk::nm_to_um $vs] um outside each shield (VICTIM_P on the P side)"
+    set spice [bpk::write_spice $cellname $ports {} $file $about]
+    set sym [bpk::write_sym $cellname $ports $file $about]
+    return [dict create cell $cellname ports $ports spice $spice sym $sym \
+        length_um [bpk::nm_to_um $L] width_um [bpk::nm_to_um [dict get $o W]] \
+        victim_y_um [list [bpk::nm_to_um [lindex $vp 1]] [bpk::nm_to_um [lindex $vn 3]]]]
+}
+
+# The -option value pairs of ARGS whose names are in NAMES (a dict, last one wins)
+proc bpk::shield::pick {arglist names} {
+    set out [dict create]
+    if {[llength $arglist] % 2} { return $out }
+    foreach {k v} $arglist {
+        if {$k in $names} { dict set out $k $v }
+    }
+    return $out
+}
