@@ -302,6 +302,29 @@ proc bpk::via1 {x0 y0 x1 y1} {
 
 # ---------------------------------------------------------------- the MOS finger row
 
+# Rule values that every transistor floorplan uses, as a dict for `dict with`:
+#   via m1v m2v    via1 and the metal1/metal2 extension past it along a wire
+#   m1s m2s        metal spacing;  cw  the contact;  pge  poly past the gate
+#   pcd            poly contact to diffusion (farther from p+)
+#   nw_encl        n-well round p-diffusion and n-tap;  rail_h  a contacted tap rail's height
+proc bpk::mos_floorplan_rules {type} {
+    set pcd [bpk::rules::get pc_diff_space]
+    if {$type eq "p"} { set pcd [expr {max($pcd, [bpk::rules::get pc_pdiff_space])}] }
+    set cw [bpk::rules::get contact_width]
+    return [dict create \
+        via [bpk::rules::get via1_width] \
+        m1v [bpk::rules::get m1_via1_encl_one] \
+        m2v [bpk::rules::get m2_via1_encl_one] \
+        m1s [bpk::rules::get m1_space] \
+        m2s [bpk::rules::get m2_space] \
+        cw $cw \
+        pge [bpk::rules::get poly_gate_ext] \
+        pcd $pcd \
+        nw_encl [expr {max([bpk::rules::get nwell_pdiff_encl], [bpk::rules::get nwell_ntap_encl])}] \
+        rail_h [expr {2 * $cw}]]
+}
+
+
 # Geometry of a row of gate fingers over one diffusion, in nm, with the strips between them
 # contacted. Every generator that places transistors uses this, so they share one pitch.
 #   strip: contacted source/drain width between two gates (contact plus its gate spacing)

@@ -51,17 +51,8 @@ proc bpk::diffpair_cc {cellname args} {
     bpk::diffpair_cc_check_pattern $pattern $units
 
     # rule values used by the floorplan
-    set via     [bpk::rules::get via1_width]
-    set m1v     [bpk::rules::get m1_via1_encl_one]
-    set m2v     [bpk::rules::get m2_via1_encl_one]
-    set m1s     [bpk::rules::get m1_space]
-    set m2s     [bpk::rules::get m2_space]
-    set cw      [bpk::rules::get contact_width]
-    set pge     [bpk::rules::get poly_gate_ext]
-    set pcd     [bpk::rules::get pc_diff_space]
-    if {$type eq "p"} { set pcd [expr {max($pcd, [bpk::rules::get pc_pdiff_space])}] }
-    set nw_encl [expr {max([bpk::rules::get nwell_pdiff_encl], [bpk::rules::get nwell_ntap_encl])}]
-    set rail_h  [expr {2 * $cw}]
+    set rules [bpk::mos_floorplan_rules $type]
+    dict with rules {}
     set track   [expr {$via + $m2s}]   ;# track to track
 
     # ---- the rows' nets

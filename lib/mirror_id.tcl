@@ -41,16 +41,8 @@ proc bpk::mirror_id {cellname args} {
     for {set i 0} {$i <= $k} {incr i} { lappend drains D$i }
 
     # rule values used by the floorplan
-    set via     [bpk::rules::get via1_width]
-    set m1v     [bpk::rules::get m1_via1_encl_one]
-    set m1s     [bpk::rules::get m1_space]
-    set m2s     [bpk::rules::get m2_space]
-    set cw      [bpk::rules::get contact_width]
-    set pge     [bpk::rules::get poly_gate_ext]
-    set pcd     [bpk::rules::get pc_diff_space]
-    if {$type eq "p"} { set pcd [expr {max($pcd, [bpk::rules::get pc_pdiff_space])}] }
-    set nw_encl [expr {max([bpk::rules::get nwell_pdiff_encl], [bpk::rules::get nwell_ntap_encl])}]
-    set rail_h  [expr {2 * $cw}]
+    set rules [bpk::mos_floorplan_rules $type]
+    dict with rules {}
 
     # ---- the row's nets: units spread symmetrically
     set order [bpk::mirror_id_order [lmap r $ratio {expr {$r * $unit / 2}}]]

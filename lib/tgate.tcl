@@ -32,18 +32,12 @@ proc bpk::tgate {cellname args} {
         }
     }
 
-    # rule values used by the floorplan
-    set via     [bpk::rules::get via1_width]
-    set m1v     [bpk::rules::get m1_via1_encl_one]
-    set m1s     [bpk::rules::get m1_space]
-    set m2s     [bpk::rules::get m2_space]
-    set cw      [bpk::rules::get contact_width]
-    set pge     [bpk::rules::get poly_gate_ext]
-    set pcd_n   [bpk::rules::get pc_diff_space]
-    set pcd_p   [expr {max($pcd_n, [bpk::rules::get pc_pdiff_space])}]
-    set nw_encl [bpk::rules::get nwell_pdiff_encl]
-    # a rail: a contacted tap with its metal1, twice the contact high
-    set rail_h  [expr {2 * $cw}]
+    # rule values used by the floorplan (pcd is the poly contact's distance from the
+    # diffusion: the PMOS row's is the larger)
+    set rules [bpk::mos_floorplan_rules n]
+    dict with rules {}
+    set pcd_n $pcd
+    set pcd_p [dict get [bpk::mos_floorplan_rules p] pcd]
 
     set strips {}
     set gates_n {}

@@ -554,6 +554,24 @@ test frame_timing-6.1 {docs/timing.md is the script's current -markdown output, 
         [expr {[string trimright $doc] eq [string trimright $now]}]
 } -result {1 1}
 
+test frame_timing-6.1b {the README's frame timing table is the first table of the script's -markdown output} -body {
+    set fh [open [file join $root README.md] r]
+    fconfigure $fh -encoding utf-8
+    set readme [read $fh]
+    close $fh
+    set pipe [open |[list tclsh [file join $root design frame_timing.tcl] -markdown] r]
+    fconfigure $pipe -encoding utf-8
+    set now [read $pipe]
+    close $pipe
+    set head "| quantity | formula | value | unit | documents' table |"
+    set a [string first $head $now]
+    set table [string range $now $a [expr {[string first "\n\n" $now $a] - 1}]]
+    if {![regexp {<!-- frame timing table: generated, do not edit -->\n(.*?)\n<!-- end of the frame timing table -->} $readme -> block]} {
+        error "README.md has no frame timing block"
+    }
+    list [expr {$a >= 0}] [expr {[string trim $block] eq [string trim $table]}]
+} -result {1 1}
+
 test frame_timing-6.4 {the package loads by path with package require} -body {
     set script "lappend auto_path [list [file join $root design]]; puts \[package require frame_timing\]; puts \[dict get \[frame_timing::frame\] M\]"
     exec tclsh << $script
