@@ -3,7 +3,7 @@
 * signoff extracts resistance only for a cell whose schematic holds devices, so the netlist
 * that the shield_crosstalk row is judged on (shield_xtalk_m2pl_w0p2_s0p2_100um, wires only)
 * holds capacitors alone: the grounded shield stays at 0 V and the victim reads about 1e-6 uV.
-* This deck puts the resistance back by hand, as a 20-section ladder of the 100 um fixture:
+* This deck restores the resistance as a 20-section RC ladder of the 100 um fixture, its values
 *   capacitances: signoff's extraction of the fixture (build/signoff/.../netlists), per 100 um:
 *     P-SHIELD 20.48 fF, N-SHIELD 20.48 fF, P-N 10.0 fF, VICTIM_P-SHIELD 13.18 fF,
 *     VICTIM_P-substrate 4.15 fF
