@@ -15,7 +15,10 @@ bpk::cells::add shield_route_m3pl_w0p4_s0p3_800um_b2  bpk::shield_route -layer m
 dict set bpk::cells::role phi_route shield_route_m2pl_w0p2_s0p2_300um_b1
 
 # the crosstalk fixture: the path's cross-section, 100 um straight, a victim at the metal2
-# minimum space outside each shield (listed with parasitics = "rc")
+# minimum space outside each shield, each ending on its 1 pF MiM load, an integrator node
+# (listed with parasitics = "rc"). The load: 2 units of 15.625 x 15.625 um; at the kit's
+# carea 2.00 fF/um2 and cperi 0.19 fF/um, 2 * (2.00 * 244.14 + 0.19 * 62.5) = 1000.3 fF.
 bpk::cells::add shield_xtalk_m2pl_w0p2_s0p2_100um     bpk::shield_xtalk -layer m2 -planes 1 \
-    -width 0.2 -space 0.2 -swidth 0.34 -tie 20 -length 100
+    -width 0.2 -space 0.2 -swidth 0.34 -tie 20 -length 100 \
+    -loadw 15.625 -loadl 15.625 -loadunits 2
 dict set bpk::cells::role xtalk_fixture shield_xtalk_m2pl_w0p2_s0p2_100um

@@ -44,6 +44,23 @@ proc bpk::capmim::rule {name} {
     return [bpk::rules::get $name]
 }
 
+# One MiM unit, its cap (mimcap) at X0 Y0 X1 Y1 (nm): the metal3 bottom plate round the cap
+# (capm.3), reaching WEST nm past it on the west (a strip for the plate's via; at least
+# capm.3), the top-plate contact inside the cap (capm.4) and metal4 over the contact.
+# Returns the metal4 top plate {x0 y0 x1 y1}. (bpk::shield_xtalk draws its loads with it.)
+proc bpk::capmim::unit {x0 y0 x1 y1 west} {
+    set m3e  [bpk::capmim::rule m3_mim_encl]
+    set ccin [bpk::capmim::rule mim_mimcc_encl]
+    set m4cc [bpk::capmim::rule m4_mimcc_encl_one]
+    bpk::paint m3 [expr {$x0 - max($west, $m3e)}] [expr {$y0 - $m3e}] [expr {$x1 + $m3e}] [expr {$y1 + $m3e}]
+    bpk::paint mimcap $x0 $y0 $x1 $y1
+    bpk::paint mimcc [expr {$x0 + $ccin}] [expr {$y0 + $ccin}] [expr {$x1 - $ccin}] [expr {$y1 - $ccin}]
+    set top [list [expr {$x0 + $ccin - $m4cc}] [expr {$y0 + $ccin - $m4cc}] \
+        [expr {$x1 - $ccin + $m4cc}] [expr {$y1 - $ccin + $m4cc}]]
+    bpk::paint m4 {*}$top
+    return $top
+}
+
 # ---------------------------------------------------------------- the pattern
 
 # Common-centroid assignment of COUNTS (units a group) to a ROWS x COLS core. Returns the
@@ -182,8 +199,6 @@ proc bpk::capmim_array {cellname args} {
     # rule values used by the floorplan
     set R {bpk::capmim::rule}
     set m3e    [{*}$R m3_mim_encl]        ;# plate around the cap (capm.3)
-    set ccin   [{*}$R mim_mimcc_encl]     ;# top-plate contact inside the cap (capm.4)
-    set m4cc   [{*}$R m4_mimcc_encl_one]  ;# metal4 over the top-plate contact
     set v2cap  [{*}$R mim_via2_space]     ;# via2 outside the cap (capm.8)
     set v3cap  [{*}$R mim_via3_space]     ;# via3 outside the cap (capm.5)
     set m3cap  [{*}$R mim_m3_space]       ;# unrelated metal3 off a cap (capm.11)
@@ -307,12 +322,7 @@ proc bpk::capmim_array {cellname args} {
             set y1 [expr {$y0 + $l}]
             set g [lindex $grid $i $j]
             # bottom plate with its west strip, the cap, the top-plate contact and metal4
-            bpk::paint m3 [expr {$x0 - $strip}] [expr {$y0 - $m3e}] [expr {$x1 + $m3e}] [expr {$y1 + $m3e}]
-            bpk::paint mimcap $x0 $y0 $x1 $y1
-            bpk::paint mimcc [expr {$x0 + $ccin}] [expr {$y0 + $ccin}] [expr {$x1 - $ccin}] [expr {$y1 - $ccin}]
-            set tx0 [expr {$x0 + $ccin - $m4cc}]; set tx1 [expr {$x1 - $ccin + $m4cc}]
-            set ty0 [expr {$y0 + $ccin - $m4cc}]; set ty1 [expr {$y1 - $ccin + $m4cc}]
-            bpk::paint m4 $tx0 $ty0 $tx1 $ty1
+            lassign [bpk::capmim::unit $x0 $y0 $x1 $y1 $strip] tx0 ty0 tx1 ty1
             # via2 down to the row's track of the plate's group
             set bg [expr {$g == 0 ? $tie : $g}]
             set vy [dict get $b_y $i,$bg]

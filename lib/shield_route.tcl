@@ -29,8 +29,30 @@
 #
 # The fixture (bpk::shield_xtalk) is the same cross-section, straight and -length long
 # (100 um for the row), with a VICTIM wire on -layer at -vspace (the layer's minimum space
-# by default) outside each shield: VICTIM_P on the P side, VICTIM_N on the N side, two
-# ports, each loaded on its own by the bench. Ports: P N SHIELD VICTIM_P VICTIM_N.
+# by default) outside each shield: VICTIM_P on the P side, VICTIM_N on the N side. Each
+# victim is an integrator node: it ends on its own MiM load (sky130_fd_pr__cap_mim_m3_1,
+# -loadunits units of -loadw x -loadl, 1 pF for the row), top plate the victim, bottom plate
+# SHIELD, placed beyond the path's start (x < 0), outside the shield planes.
+# Ports: P N SHIELD VICTIM_P VICTIM_N.
+#
+# Floorplan of the loads (the P side; the N side is its mirror below the route):
+#
+#          | MiM P: units in a row along x on one metal3 bottom  |    | via3 + m4 |
+#          | plate (SHIELD); one metal4 top plate over them <====|====| m3 island |
+#          |                                        (m4 stub)    |    | via2      |
+#          |                                                     |    | m2 leg    |
+#   y = phi+------------- metal3 spine (SHIELD) -----------------+----+-----------+ VICTIM_P (m2) ...
+#          |  joins both bottom plates to the metal3 plane;      [SHIELD label]  | planes, P, N ...
+#   y = plo+-------------------------------------------------------------------------+
+#                                                                              x = 0
+#   The victim's via stack (m2 leg, via2, metal3 island, via3, metal4) sits just west of
+#   x = 0, the metal3 spacing off the spine and capm.11 off the caps; the metal4 stub runs
+#   west from it onto the top plate. Top plate on the victim: the grounded bottom plate
+#   lies between the victim's cap and the substrate. Without planes the spine reaches over
+#   the shield wires' ends and a via2 drops onto each.
+#   SHIELD is labelled once, on the spine's east end beside the planes, so the one point
+#   where a bench ties it to ground is the loads' own ground (the route labels it at both
+#   ends of both shield wires; the fixture's shield wires carry no label).
 
 namespace eval bpk::shield {
     # the route layer's neighbours: the plane layers and the vias that tie them to the shield
@@ -82,7 +104,8 @@ proc bpk::shield::layers {layer} {
 # Parse and check the cross-section options shared by the route and the fixture. Returns
 # the option dict with these added: bands {net ulo uhi ...} on the route layer, plane
 # {ulo uhi}, W, the stack's sizes (stack_len, stack_gap, vias), the smallest shield width.
-proc bpk::shield::section {gen o {given {}}} {
+# EXTRA: more {via metal} pairs that each shield wire must hold across its width, and why.
+proc bpk::shield::section {gen o {given {}} {extra {}}} {
     variable wide_max
     set layer [dict get $o layer]
     if {![dict exists $given -width]} { dict set o width [bpk::rules::get ${layer}_width] }
@@ -99,7 +122,8 @@ proc bpk::shield::section {gen o {given {}}} {
     # end straps that join the two shield wires.
     set sw_min [bpk::rules::get ${layer}_width]
     set vias [expr {[dict get $o planes] ? [list $vb $below $va $above] : [list $vb $below]}]
-    foreach {via plane} $vias {
+    lassign $extra extra_vias extra_why
+    foreach {via plane} [concat $vias $extra_vias] {
         set vw [bpk::rules::get ${via}_width]
         lassign [bpk::shield::via_encl $via $layer] own_all -
         lassign [bpk::shield::via_encl $via $plane] plane_all -
@@ -108,6 +132,7 @@ proc bpk::shield::section {gen o {given {}}} {
     if {![dict exists $given -swidth]} { set sw $sw_min; dict set o swidth $sw }
     if {$sw < $sw_min} {
         set why [expr {[dict get $o planes] ? "a via stack to the planes fits across the shield wire" : "the via to the end strap fits across the shield wire"}]
+        if {$extra_why ne ""} { append why ", $extra_why" }
         error "$gen: -swidth: [bpk::nm_to_um $sw] um is below the minimum [bpk::nm_to_um $sw_min] um ($why)"
     }
     bpk::check_range "$gen: -swidth" $sw $sw_min $wide_max um
@@ -311,8 +336,9 @@ proc bpk::shield::check_path {gen o pts} {
 # ---------------------------------------------------------------- drawing
 
 # Draw the route along PTS (in the open cell): wires, planes, via stacks, port labels at
-# both ends. Labels P, N, SHIELD are declared first, so they are ports 1 to 3.
-proc bpk::shield::draw {o pts} {
+# both ends for the nets in LABELLED. Labels P, N, SHIELD are declared first, so they are
+# ports 1 to 3 (the fixture labels SHIELD itself, once, where its loads are grounded).
+proc bpk::shield::draw {o pts {labelled {P N SHIELD}}} {
     set layer [dict get $o layer]
     set n [expr {[llength $pts] - 1}]
     set bands [dict get $o bands]
@@ -340,7 +366,7 @@ proc bpk::shield::draw {o pts} {
     set Llast [bpk::shield::seg_len $pts $last]
     set ends [list 0 0 $lab $last [expr {$Llast - $lab}] $Llast]
     foreach {i t0 t1} $ends {
-        foreach want {P N SHIELD} {
+        foreach want $labelled {
             foreach {net ulo uhi} $bands {
                 if {$net ne $want} continue
                 bpk::pin $net $layer {*}[bpk::shield::seg_box $pts $i $t0 $t1 $ulo $uhi]
@@ -467,15 +493,24 @@ proc bpk::shield_route {cellname args} {
 }
 
 # bpk::shield_xtalk CELL ?-length L? ?cross-section options? ?-vspace? ?-vwidth?
-# The route straight along x from (0, 0), with a victim wire outside each shield.
+#     ?-loadw? ?-loadl? ?-loadunits?
+# The route straight along x from (0, 0), with a victim wire outside each shield, each
+# ending on its MiM load beyond x = 0. Metal2 routes only: a metal3 route's planes (metal2,
+# metal4) would take the MiM's own layers.
 proc bpk::shield_xtalk {cellname args} {
     set gen bpk::shield_xtalk
     set o [bpk::options $gen [list \
         {length len  100 0} \
         {*}[bpk::shield::section_spec] \
         {vspace len  0 0} \
-        {vwidth len  0 0}] $args]
+        {vwidth len  0 0} \
+        {loadw  len  15.625 mim_width_min mim_length_max} \
+        {loadl  len  15.625 mim_width_min mim_length_max} \
+        {loadunits int 2 1 8}] $args]
     set layer [dict get $o layer]
+    if {$layer ne "m2"} {
+        error "$gen: -layer: '$layer': the fixture's MiM loads and their spine take metal3 and metal4, which a metal3 route uses itself; give -layer m2"
+    }
     # the victim: at the layer's minimum space and width unless given
     foreach {opt rule} [list vspace ${layer}_space vwidth ${layer}_width] {
         if {[dict get $o $opt] == 0 && ![dict exists [bpk::shield::pick $args [list -$opt]] -$opt]} {
@@ -484,7 +519,9 @@ proc bpk::shield_xtalk {cellname args} {
         bpk::check_range "$gen: -$opt" [dict get $o $opt] $rule [expr {$opt eq "vwidth" ? $bpk::shield::wide_max : ""}] um
     }
     dict set o path {}
-    set o [bpk::shield::section $gen $o [bpk::shield::pick $args {-width -space -swidth}]]
+    # without planes the loads' spine reaches the shield wires through a via2 on each
+    set extra [expr {[dict get $o planes] ? {} : {{via2 m3} "and the via2 from the loads' spine"}}]
+    set o [bpk::shield::section $gen $o [bpk::shield::pick $args {-width -space -swidth}] $extra]
     set pts [bpk::shield::path_points $gen $o]
     bpk::shield::check_path $gen $o $pts
     set L [dict get $o length]
@@ -493,26 +530,131 @@ proc bpk::shield_xtalk {cellname args} {
     set vw [dict get $o vwidth]
 
     bpk::begin $cellname
-    bpk::shield::draw $o $pts
+    bpk::shield::draw $o $pts {P N}
     # ---- victims: the whole length, at -vspace outside each shield wire
     set vp [list 0 [expr {$phi + $vs}] $L [expr {$phi + $vs + $vw}]]
     set vn [list 0 [expr {$plo - $vs - $vw}] $L [expr {$plo - $vs}]]
     bpk::paint $layer {*}$vp
     bpk::paint $layer {*}$vn
-    # labelled at the driven end (x = 0), where the bench loads them
-    set lab [dict get $o lab]
+    # ---- their loads, beyond x = 0, and the metal3 spine that grounds the bottom plates
+    set load [bpk::shield::loads $o]
+    # ---- SHIELD labelled once, on the spine beside the planes' end: the one point where a
+    #      bench ties it to ground is the loads' own ground, so the victims measure the
+    #      crosstalk and not the shield's IR drop between that point and their bottom plates
+    lassign [dict get $load shield_pin] sx0 sx1
+    bpk::pin SHIELD m3 $sx0 $plo $sx1 $phi
+    # victims labelled at x = 0, beside their loads' via stacks
     bpk::pin VICTIM_P $layer 0 [lindex $vp 1] $vw [lindex $vp 3]
     bpk::pin VICTIM_N $layer 0 [lindex $vn 1] $vw [lindex $vn 3]
     bpk::finish
 
     set ports {P N SHIELD VICTIM_P VICTIM_N}
     set file "lib/shield_route.tcl (bpk::shield_xtalk)"
-    set about "crosstalk fixture: shielded pair [bpk::nm_to_um $L] um straight, [bpk::shield::about $o]; victim wires [bpk::nm_to_um $vw] um wide at [bpk::nm_to_um $vs] um outside each shield (VICTIM_P on the P side)"
-    set spice [bpk::write_spice $cellname $ports {} $file $about]
+    set lw [bpk::nm_to_um [dict get $o loadw]]
+    set ll [bpk::nm_to_um [dict get $o loadl]]
+    set nu [dict get $o loadunits]
+    set about "crosstalk fixture: shielded pair [bpk::nm_to_um $L] um straight, [bpk::shield::about $o]; victim wires [bpk::nm_to_um $vw] um wide at [bpk::nm_to_um $vs] um outside each shield (VICTIM_P on the P side), each ending on a MiM load of $nu units $lw x $ll um (top plate the victim, bottom plate SHIELD)"
+    # the loads, from the parameters: each victim's units in parallel (m), its top plate first
+    set lines [list \
+        "XCP VICTIM_P SHIELD sky130_fd_pr__cap_mim_m3_1 W=$lw L=$ll MF=1 m=$nu" \
+        "XCN VICTIM_N SHIELD sky130_fd_pr__cap_mim_m3_1 W=$lw L=$ll MF=1 m=$nu"]
+    set spice [bpk::write_spice $cellname $ports $lines $file $about]
     set sym [bpk::write_sym $cellname $ports $file $about]
     return [dict create cell $cellname ports $ports spice $spice sym $sym \
         length_um [bpk::nm_to_um $L] width_um [bpk::nm_to_um [dict get $o W]] \
-        victim_y_um [list [bpk::nm_to_um [lindex $vp 1]] [bpk::nm_to_um [lindex $vn 3]]]]
+        victim_y_um [list [bpk::nm_to_um [lindex $vp 1]] [bpk::nm_to_um [lindex $vn 3]]] \
+        load_caps_um [dict get $load caps] stack_x_um [dict get $load stack_x]]
+}
+
+# The fixture's two MiM loads and their wiring (floorplan at the top of this file), in the
+# open cell. The P side is drawn above the route, the N side mirrored below it: a side's
+# distances are taken outward from the plane's edge (u), its y = edge + sense * u.
+# Returns {caps {{x0 y0 x1 y1} ...} stack_x {x0 x1} shield_pin {x0 x1}}: the caps drawn
+# (um), the victims' via-stack column (um) and the stretch of the spine, beside the planes'
+# end, where SHIELD is labelled (nm).
+proc bpk::shield::loads {o} {
+    lassign [dict get $o plane] plo phi
+    set vs [dict get $o vspace]
+    set vw [dict get $o vwidth]
+    set w [dict get $o loadw]
+    set l [dict get $o loadl]
+    set nu [dict get $o loadunits]
+    set m3s   [bpk::rules::get m3_space]
+    set v2    [bpk::rules::get via2_width]
+    set v3    [bpk::rules::get via3_width]
+    set m2v2  [bpk::rules::get m2_via2_encl_one]   ;# along the leg
+    set m3v2  [bpk::rules::get m3_via2_encl]
+    set m3v3  [bpk::rules::get m3_via3_encl_one]   ;# along the stack
+    set m4v3  [bpk::rules::get m4_via3_encl]
+    set m3e   [bpk::rules::get m3_mim_encl]        ;# bottom plate round the cap (capm.3)
+    set m3cap [bpk::rules::get mim_m3_space]       ;# unrelated metal3 off a cap (capm.11)
+    set capsp [bpk::rules::get mim_space]          ;# cap to cap on one plate (capm.2a)
+    set gap   [expr {max([bpk::rules::get via2_space], [bpk::rules::get via3_space])}]
+
+    # ---- the victim's via stack, a column just west of x = 0: metal3 island over via2
+    #      (then via3 above it, outward), the island the metal3 spacing off the plane's edge
+    set iw  [expr {max($v2 + 2 * $m3v2, $v3)}]
+    set ix0 [expr {-$iw}]
+    set v2x0 [bpk::snap_down [expr {$ix0 + ($iw - $v2) / 2}]]
+    set v3x0 [bpk::snap_down [expr {$ix0 + ($iw - $v3) / 2}]]
+    set u_isl $m3s
+    set u_v2  [expr {$u_isl + $m3v2}]
+    set u_v3  [expr {$u_v2 + $v2 + $gap}]
+    set u_top [expr {$u_v3 + $v3 + $m3v3}]
+    # ---- the caps: a row along x, the nearest capm.11 west of the island
+    set xc1 [expr {$ix0 - $m3cap}]
+    set xs {}
+    for {set k 0} {$k < $nu} {incr k} {
+        set x1 [expr {$xc1 - $k * ($w + $capsp)}]
+        lappend xs [list [expr {$x1 - $w}] $x1]
+    }
+    set xw [expr {[lindex $xs end 0] - $m3e}]          ;# the plates' west edge
+    # ---- the spine: metal3 over the route's width from the plates to the plane at x = 0
+    #      (without planes, over the shield wires' ends, with a via2 down onto each)
+    set xe 0
+    if {![dict get $o planes]} {
+        set xe [expr {$m2v2 + $v2 + $m3v2}]
+        foreach {net ulo uhi} [dict get $o bands] {
+            if {$net ne "SHIELD"} continue
+            set c [bpk::snap_down [expr {$ulo + ($uhi - $ulo - $v2) / 2}]]
+            bpk::paint via2 $m2v2 $c [expr {$m2v2 + $v2}] [expr {$c + $v2}]
+        }
+    }
+    bpk::paint m3 $xw $plo $xe $phi
+
+    set caps {}
+    foreach {sense edge} [list 1 $phi -1 $plo] {
+        # a box from x0 to x1 and u0 to u1 outward from this side's edge
+        set box [list apply {{sense edge x0 x1 u0 u1} {
+            set y0 [expr {$edge + $sense * $u0}]
+            set y1 [expr {$edge + $sense * $u1}]
+            list $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
+        }} $sense $edge]
+        # the victim on to the stack, and the leg over it and via2 (with via2's enclosure
+        # along the leg at both ends)
+        bpk::paint m2 {*}[{*}$box $v2x0 0 $vs [expr {$vs + $vw}]]
+        bpk::paint m2 {*}[{*}$box $v2x0 [expr {$v2x0 + $v2}] [expr {min($vs, $u_v2 - $m2v2)}] \
+            [expr {max($vs + $vw, $u_v2 + $v2 + $m2v2)}]]
+        bpk::paint via2 {*}[{*}$box $v2x0 [expr {$v2x0 + $v2}] $u_v2 [expr {$u_v2 + $v2}]]
+        bpk::paint m3 {*}[{*}$box $ix0 0 $u_isl $u_top]
+        bpk::paint via3 {*}[{*}$box $v3x0 [expr {$v3x0 + $v3}] $u_v3 [expr {$u_v3 + $v3}]]
+        # the units on one bottom plate, flush with the spine's edge
+        set tops {}
+        foreach x $xs {
+            lassign $x x0 x1
+            lassign [{*}$box $x0 $x1 $m3e [expr {$m3e + $l}]] cx0 cy0 cx1 cy1
+            lappend tops [bpk::capmim::unit $cx0 $cy0 $cx1 $cy1 $m3e]
+            lappend caps [lmap c [list $cx0 $cy0 $cx1 $cy1] {bpk::nm_to_um $c}]
+        }
+        bpk::paint m3 {*}[{*}$box $xw [expr {$xc1 + $m3e}] 0 [expr {2 * $m3e + $l}]]
+        # the top plates joined into one metal4 plate over the gaps between the units (a
+        # narrow bridge across a gap would leave notches by the wide-metal4 spacing, met4.5a)
+        lassign [lindex $tops end] tw ty0 - ty1
+        bpk::paint m4 $tw $ty0 [lindex $tops 0 2] $ty1
+        # metal4 stub: from the stack's via3 west onto the top plate
+        bpk::paint m4 {*}[{*}$box $tw 0 [expr {$u_v3 - $m4v3}] [expr {$u_v3 + $v3 + $m4v3}]]
+    }
+    return [dict create caps $caps stack_x [list [bpk::nm_to_um $ix0] 0.000] shield_pin [list $ix0 0]]
 }
 
 # The -option value pairs of ARGS whose names are in NAMES (a dict, last one wins)

@@ -1,20 +1,24 @@
 * Shield bounce of the crosstalk fixture, with the wires' resistance (a second simulation).
 *
-* signoff extracts resistance only for a cell whose schematic holds devices, so the netlist
-* that the shield_crosstalk row is judged on (shield_xtalk_m2pl_w0p2_s0p2_100um, wires only)
-* holds capacitors alone: the grounded shield stays at 0 V and the victim reads about 1e-6 uV.
-* This deck restores the resistance as a 20-section RC ladder of the 100 um fixture, its values
-*   capacitances: signoff's extraction of the fixture (build/signoff/.../netlists), per 100 um:
+* The fixture (shield_xtalk_m2pl_w0p2_s0p2_100um) now ends each victim on its own 1 pF MiM,
+* bottom plate on SHIELD, beyond x = 0, and labels SHIELD once, on the metal3 spine there; so
+* signoff extracts its resistance and its bench ties SHIELD to ground at x = 0 only, the
+* load's own ground (the ladder's "one" below). This deck is the same 100 um fixture as a
+* 20-section RC ladder, with the shield's resistance distributed along the route, its values
+*   capacitances: Magic's extraction of the fixture, per 100 um of route:
 *     P-SHIELD 20.48 fF, N-SHIELD 20.48 fF, P-N 10.0 fF, VICTIM_P-SHIELD 13.18 fF,
-*     VICTIM_P-substrate 4.15 fF
+*     VICTIM_P-substrate 4.15 fF (the victim's wiring at its load, about 38 fF more to
+*     SHIELD at x = 0, is part of the load and left out: 4 % of it)
 *   resistances: the kit's sheet resistance as Magic's tech file gives it (metal1 and
 *     metal2 0.125, metal3 0.047 Ohm/sq) over the drawn widths: P and N 0.2 um, victim
 *     0.14 um, shield = the metal1 and metal3 planes (1.68 um) and two 0.34 um metal2 wires
-*     in parallel, tied every 20 um or less: 1.83 Ohm over 100 um
-* P steps by 1.8 V in 100 ps (as the bench), N holds; the victim is loaded with 1 pF at x = 0.
+*     in parallel, tied every 20 um or less: 1.83 Ohm over 100 um (signoff's extraction of
+*     the fixture gives 1.85 Ohm from the SHIELD label to the route's far pieces)
+* P steps by 1.8 V in 100 ps (as the bench), N holds; the victim is loaded with 1 pF at x = 0,
+* to the shield's node there (grounded in both cases, so to ground).
 * Run: ngspice -b tests/cases/shield_rc_ladder.sp  (prints load_uv and far_uv for each tie)
 *   both: SHIELD grounded at both ends (the path ties it to VSS at both pins)
-*   one:  SHIELD grounded at x = 0 only
+*   one:  SHIELD grounded at x = 0 only (as signoff's bench ties the fixture)
 .param vdd=1.8 n=20
 .param rshield={1.83/n} rpn={0.125*(100/n)/0.2} rvic={0.125*(100/n)/0.14}
 .param cps={20.48f/n} cpn={10f/n} cvs={13.18f/n} cvg={4.15f/n}

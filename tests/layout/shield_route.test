@@ -7,7 +7,11 @@
 #     both ends of the path, and no two pieces closer than -space, through every bend;
 #   - nets: Magic extracts the built GDS in a separate process; every port is one node and
 #     every node is a port. This stands in for signoff's lvs, which refuses a cell with no
-#     device (the routes and the fixture are wires only).
+#     device (the routes are wires only; the fixture holds its two MiM loads, and signoff's
+#     lvs matches it).
+# And of the fixture's loads: the netlist's two MiM lines, the extracted layout's MiM units
+# (victim on the top plate, SHIELD on the bottom plate) and each load's drawn capacitance
+# against the kit's carea and cperi.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval shield_test {
@@ -178,6 +182,93 @@ proc shield_test::drc_count {cell} {
     return $n
 }
 
+# ---------------------------------------------------------------- the fixture's loads
+
+# MiM units of a netlist's TEXT: {top bottom w l} for each unit (um), a line with m=N giving
+# N units. Fails on a MiM line whose W, L or m can't be read.
+proc shield_test::mim_lines {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1(\s.*)?$} $line -> top bot pars]} continue
+        set p [dict create m 1]
+        foreach kv [regexp -all -inline {\S+=\S+} $pars] {
+            lassign [split $kv =] k v
+            dict set p [string tolower $k] $v
+        }
+        foreach k {w l m} {
+            if {![dict exists $p $k] || ![string is double -strict [dict get $p $k]]} {
+                error "cannot read $k in the MiM line '$line'"
+            }
+        }
+        for {set i 0} {$i < [dict get $p m]} {incr i} {
+            lappend out [list $top $bot [dict get $p w] [dict get $p l]]
+        }
+    }
+    return $out
+}
+
+# MiM units of the built CELL as Magic extracts its GDS in a separate process (ext2spice,
+# sizes in um): {top bottom w l} each.
+proc shield_test::mims {cell} {
+    variable magicrc
+    set dir [file join $bpk_test::root build tests shield_mim $cell]
+    file delete -force $dir
+    file mkdir $dir
+    set gds [file join $bpk_test::root build gds $cell.gds]
+    if {![file exists $gds]} { error "no GDS $gds" }
+    set f [open [file join $dir ext.tcl] w]
+    puts $f "drc off\ngds read [list $gds]\nload [list $cell]\nselect top cell\nextract do local\nextract no resistance\nextract all\next2spice lvs\next2spice -o [list $cell.spice]\nquit -noprompt"
+    close $f
+    set here [pwd]
+    cd $dir
+    catch {exec magic -dnull -noconsole -rcfile $magicrc ext.tcl < /dev/null > ext.log 2>@1}
+    cd $here
+    set sp [file join $dir $cell.spice]
+    if {![file exists $sp]} { error "Magic wrote no $sp (see [file join $dir ext.log])" }
+    return [shield_test::mim_lines [bpk_test::slurp $sp]]
+}
+
+# The loads of a list of units: {top bottom units hand_fF} for each pair of plates, sorted;
+# hand = carea * w * l + cperi * 2 (w + l) a unit, the kit's figures (Magic's device
+# defaults for sky130_fd_pr__cap_mim_m3_1: carea 2.00 fF/um2, cperi 0.19 fF/um).
+proc shield_test::load_groups {units} {
+    set d [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    set carea [dict get $d carea]
+    set cperi [dict get $d cperi]
+    set g [dict create]
+    foreach u $units {
+        lassign $u top bot w l
+        set c [expr {$carea * $w * $l + $cperi * 2 * ($w + $l)}]
+        set key [list $top $bot]
+        if {![dict exists $g $key]} { dict set g $key {0 0.0} }
+        lassign [dict get $g $key] n sum
+        dict set g $key [list [incr n] [expr {$sum + $c}]]
+    }
+    set out {}
+    dict for {key v} $g {
+        lassign $v n sum
+        lappend out [list {*}$key $n [format %.1f $sum]]
+    }
+    return [lsort $out]
+}
+
+# Judge the loads: "ok" or what is wrong. Exactly two loads, VICTIM_P and VICTIM_N each on
+# the top plate of one, SHIELD on both bottom plates, each 1 pF within 2 % (hand figure).
+proc shield_test::load_check {units {nominal 1000.0} {tol 0.02}} {
+    set groups [shield_test::load_groups $units]
+    set problems {}
+    set tops [lsort [lmap g $groups {lindex $g 0}]]
+    if {$tops ne {VICTIM_N VICTIM_P}} { lappend problems "top plates {$tops}, not {VICTIM_N VICTIM_P}" }
+    foreach g $groups {
+        lassign $g top bot n ff
+        if {$bot ne "SHIELD"} { lappend problems "the load on $top has its bottom plate on $bot" }
+        if {abs($ff - $nominal) > $tol * $nominal} {
+            lappend problems "the load on $top is $ff fF, not $nominal fF within [expr {$tol * 100}] %"
+        }
+    }
+    return [expr {[llength $problems] ? [join $problems "; "] : "ok"}]
+}
+
 # ---------------------------------------------------------------- parameters
 
 set route_args {-layer m2 -planes 1 -space 0.2 -swidth 0.34 -length 20}
@@ -197,6 +288,79 @@ test shield-m3-width-min "on metal3 the wire width's minimum is metal3's: 0.30 u
 bpk_test::standard shield-tie bpk::shield_route strial_route_t $route_args tie 2.0 width
 bpk_test::standard xtalk bpk::shield_xtalk strial_xtalk {-length 20} vspace 0.14 vwidth
 bpk_test::standard xtalk-vwidth bpk::shield_xtalk strial_xtalk_v {-length 20} vwidth 0.14 vspace
+# the loads' units: 2 um (capm.1, as the kit's generator states it) to 20 um (capm.6)
+bpk_test::standard xtalk-loadw bpk::shield_xtalk strial_xtalk_lw {-length 20} loadw 2.0 loadl
+bpk_test::standard xtalk-loadl bpk::shield_xtalk strial_xtalk_ll {-length 20} loadl 2.0 loadunits
+test xtalk-load-max "a load unit 20 um on a side builds; 5 nm more fails, naming the option (capm.6)" -body {
+    list [dict get [bpk::shield_xtalk strial_xtalk_min -length 20 -loadw 20.0 -loadl 20.0] cell] \
+         [bpk_test::error_of {bpk::shield_xtalk strial_xtalk_bad -length 20 -loadw 20.005}] \
+         [bpk_test::error_of {bpk::shield_xtalk strial_xtalk_bad -length 20 -loadl 20.005}]
+} -match glob -result "strial_xtalk_min {*-loadw: 20.005 um is above the maximum 20.000 um*} {*-loadl: 20.005 um is above the maximum 20.000 um*}"
+test xtalk-loadunits-limits "-loadunits 1 and 8 build; 0 and 9 fail, naming it" -body {
+    list [dict get [bpk::shield_xtalk strial_xtalk_min -length 20 -loadunits 1 -loadw 2 -loadl 2] cell] \
+         [dict get [bpk::shield_xtalk strial_xtalk_min -length 20 -loadunits 8 -loadw 2 -loadl 2] cell] \
+         [bpk_test::error_of {bpk::shield_xtalk strial_xtalk_bad -length 20 -loadunits 0}] \
+         [bpk_test::error_of {bpk::shield_xtalk strial_xtalk_bad -length 20 -loadunits 9}] \
+         [bpk_test::error_of {bpk::shield_xtalk strial_xtalk_bad -length 20 -loadunits 2x}]
+} -match glob -result "strial_xtalk_min strial_xtalk_min {*-loadunits*below the minimum 1*} {*-loadunits*above the maximum 8*} {*-loadunits*not a whole number*}"
+test xtalk-layer-m3 "a metal3 fixture fails, naming -layer (its loads take metal3 and metal4)" -body {
+    bpk_test::error_of {bpk::shield_xtalk strial_xtalk_bad -length 20 -layer m3}
+} -match glob -result "*-layer*'m3'*metal3 and metal4*"
+# without planes the shield wire holds the spine's via2 too: 0.28 um via2 and 25 nm of
+# metal3 on each side (met3.4)
+test xtalk-swidth-noplanes "without planes the fixture's shield wire holds 0.33 um (the spine's via2); 5 nm less fails, naming -swidth" -body {
+    list [dict get [bpk::shield_xtalk strial_xtalk_min -length 20 -planes 0 -swidth 0.33] cell] \
+         [bpk_test::error_of {bpk::shield_xtalk strial_xtalk_bad -length 20 -planes 0 -swidth 0.325}]
+} -match glob -result "strial_xtalk_min {*-swidth: 0.325 um is below the minimum 0.330 um*via2 from the loads' spine*}"
+# Magic's full DRC of the fixture at the corners of its options (signoff judges the listed one)
+foreach {tag opts} {
+    noplanes   {-planes 0 -width 0.14 -space 0.14 -swidth 0.33}
+    small_load {-loadunits 1 -loadw 2.0 -loadl 2.0}
+    far_wide   {-vspace 2.0 -vwidth 1.0 -loadunits 3 -loadw 20.0 -loadl 20.0}
+    pulled_in  {-vspace 0.5 -vwidth 1.0}
+} {
+    test xtalk-drc-$tag "a fixture with $opts is DRC-clean, its nets whole" -body {
+        bpk::shield_xtalk strial_xtalk_min -length 20 {*}$opts
+        list [shield_test::drc_count strial_xtalk_min] \
+            [shield_test::nets [shield_test::extract strial_xtalk_min] {P N SHIELD VICTIM_P VICTIM_N}]
+    } -result {0 ok}
+}
+test xtalk-loads-trial "a fixture with 3 units of 8 x 8 um a load: the netlist and the layout agree, victims on top plates" -body {
+    bpk::shield_xtalk strial_xtalk_min -length 20 -loadunits 3 -loadw 8.0 -loadl 8.0
+    set lines [shield_test::mim_lines [bpk_test::slurp [file join $bpk_test::root build views spice strial_xtalk_min.spice]]]
+    set drawn [shield_test::mims strial_xtalk_min]
+    list [shield_test::load_groups $lines] [expr {[shield_test::load_groups $drawn] eq [shield_test::load_groups $lines]}]
+} -result {{{VICTIM_N SHIELD 3 402.2} {VICTIM_P SHIELD 3 402.2}} 1}
+# the load check itself: just inside and just past 2 % on each side, a swapped plate, a
+# missing load, a line that can't be read
+proc shield_test::units_of {ffs {bot SHIELD}} {
+    # one square unit a load, sized for the given hand figures (fF): 2 s^2 + 0.76 s = C
+    set out {}
+    foreach top {VICTIM_P VICTIM_N} ff $ffs {
+        set side [expr {(-0.76 + sqrt(0.76 * 0.76 + 8.0 * $ff)) / 4.0}]
+        lappend out [list $top $bot $side $side]
+    }
+    return $out
+}
+test xtalk-load-check-inside "loads of 981 and 1019 fF pass the 2 % check" -body {
+    shield_test::load_check [shield_test::units_of {981 1019}]
+} -result ok
+test xtalk-load-check-low "a load of 979 fF fails (VICTIM_P side)" -body {
+    shield_test::load_check [shield_test::units_of {979 1000}]
+} -match glob -result "*load on VICTIM_P is 979.0 fF*"
+test xtalk-load-check-high "a load of 1021 fF fails (VICTIM_N side)" -body {
+    shield_test::load_check [shield_test::units_of {1000 1021}]
+} -match glob -result "*load on VICTIM_N is 1021.0 fF*"
+test xtalk-load-check-swapped "a load with the victim on its bottom plate fails" -body {
+    shield_test::load_check [list {SHIELD VICTIM_P 15.625 15.625} {SHIELD VICTIM_P 15.625 15.625} \
+        {VICTIM_N SHIELD 15.625 15.625} {VICTIM_N SHIELD 15.625 15.625}]
+} -match glob -result "*top plates {SHIELD VICTIM_N}*bottom plate on VICTIM_P*"
+test xtalk-load-check-missing "a fixture with one load fails" -body {
+    shield_test::load_check [lrange [shield_test::units_of {1000 1000}] 0 0]
+} -match glob -result "*top plates {VICTIM_P}*"
+test xtalk-load-line-garbled "a MiM line whose size can't be read fails" -body {
+    bpk_test::error_of {shield_test::mim_lines "XCP VICTIM_P SHIELD sky130_fd_pr__cap_mim_m3_1 W=15.6x L=15.625 MF=1 m=2"}
+} -match glob -result "*cannot read w*"
 
 test shield-same-bytes-next-second "the same parameters give the same GDS bytes a second later (Magic's write time is taken out)" -body {
     bpk::shield_route strial_route_twice -layer m2 -planes 1 -length 20
@@ -390,29 +554,54 @@ foreach name $listed {
         set mag [bpk_test::mag_ports $name]
         list $sp [expr {$sp eq $mag ? "same" : "layout {$mag}"}]
     } -result {{P N SHIELD VICTIM_P VICTIM_N} same}
-    test xtalk-victims-$name "$name: each victim runs the whole length at the metal2 minimum space outside its shield wire" -body {
+    # the fixture labels SHIELD once, on the metal3 spine of its loads: on metal2 its shield
+    # wires are the two pieces with no label, and P, N and the victims one labelled piece each
+    test xtalk-pieces-$name "$name: on metal2, P, N and each victim one labelled piece, and two unlabelled shield wires" -body {
+        set ps [shield_test::pieces $name m2]
+        set names {}
+        foreach p $ps {
+            set labs [lsort -unique [lmap l [lindex $p 1] {lindex $l 0}]]
+            lappend names [expr {[llength $labs] ? $labs : "-"}]
+        }
+        lsort $names
+    } -result {- - N P VICTIM_N VICTIM_P}
+    # each victim: the whole length (x = 0 to 100 um) and on west to its load's via stack,
+    # whose via2 lies centred in the metal3 island (max(via2 + 2 met3.4, via3) wide) that
+    # ends at x = 0
+    set iw [expr {max([bpk::rules::get via2_width] + 2 * [bpk::rules::get m3_via2_encl], [bpk::rules::get via3_width])}]
+    set leg_x0 [bpk::snap_down [expr {-$iw + ($iw - [bpk::rules::get via2_width]) / 2}]]
+    test xtalk-victims-$name "$name: each victim runs the whole length at the metal2 minimum space outside its shield wire, and on to its load's via stack" -body {
         set ps [shield_test::pieces $name m2]
         set got {}
         foreach {victim side} {VICTIM_P P VICTIM_N N} {
             set v [lsearch -inline -index 1 -glob $ps "*$victim *"]
             set vr [lindex $v 0]
-            # the shield wire beside it: the SHIELD piece nearest to it
+            # the shield wire beside it: the unlabelled piece nearest to it
             set best ""
             foreach p $ps {
-                if {[lindex $p 1 0 0] ne "SHIELD"} continue
+                if {[llength [lindex $p 1]]} continue
                 set g [shield_test::gap $vr [lindex $p 0]]
                 if {$best eq "" || $g < $best} { set best $g }
             }
             set xs [concat {*}[lmap r $vr {list [lindex $r 0] [lindex $r 2]}]]
-            lappend got [format %.0f $best] [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+            lappend got [format %.0f $best] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
         }
         set got
-    } -result [list [bpk::rules::get m2_space] 100000 [bpk::rules::get m2_space] 100000]
+    } -result [list [bpk::rules::get m2_space] $leg_x0 100000 [bpk::rules::get m2_space] $leg_x0 100000]
+
+    test xtalk-loads-$name "$name: two MiM loads, in the netlist and in the layout, victims on the top plates, each 1 pF within 2 % of the kit's carea and cperi" -body {
+        bpk::cells::build [list $name]
+        set text [bpk_test::slurp [file join $bpk_test::root build views spice $name.spice]]
+        set lines [shield_test::mim_lines $text]
+        set drawn [shield_test::mims $name]
+        list [shield_test::load_check $lines] [shield_test::load_check $drawn] \
+            [expr {[shield_test::load_groups $lines] eq [shield_test::load_groups $drawn] ? "same" : "netlist [shield_test::load_groups $lines], layout [shield_test::load_groups $drawn]"}]
+    } -result {ok ok same}
 }
 
 bpk_test::ports_match shield shield_route
 
-foreach t {strial_route strial_route_s strial_route_w strial_route_m3 strial_route_t strial_xtalk strial_xtalk_v} {
+foreach t {strial_route strial_route_s strial_route_w strial_route_m3 strial_route_t strial_xtalk strial_xtalk_v strial_xtalk_lw strial_xtalk_ll} {
     bpk_test::cleanup_trials $t
 }
 foreach f [glob -nocomplain [file join $bpk_test::root build * strial_route_cut.*] \

@@ -11,7 +11,7 @@ run; "not built yet" means the part the finding is about does not exist yet.
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | O1 | dump, reset and hold switches are transmission gates and need complementary controls; a dump driven from HOLD or RST leaves a Gm copy open | `tests/frame_timing.test`: frame_timing-4.1, 4.2, 4.3, 4.3b, 4.3c (INTx/INTx_B and RSTx/RSTx_B exact complements at every edge; integrate and dump never both open or both closed); the integ bench | timing covered; integ bench not built yet |
-| O2 | `shield_crosstalk` had no victim in any layout | the fixture `shield_xtalk_m2pl_w0p2_s0p2_100um` (the path's cross-section, 100 µm, a VICTIM at minimum space outside each shield), the `shield` bench at 18 points, `[[fault]] shield_removed` (caught: 7957 to 9726 µV against 200 µV); the hand check `tests/shield_xtalk.test` shield-fault-hand (Cc/(1 pF + Cc)·VDD against the simulated fault copy, within 10 %) | covered (`signoff run signoff/primitives.toml`); the fixture's lvs is open on a tool limit (`signoff/pending`) |
+| O2 | `shield_crosstalk` had no victim in any layout | the fixture `shield_xtalk_m2pl_w0p2_s0p2_100um` (the path's cross-section, 100 µm, a VICTIM at minimum space outside each shield, each ending on its own 1 pF MiM, bottom plate on SHIELD), the `shield` bench at 18 points, `[[fault]] shield_removed` (caught: 6832 to 10552 µV against 200 µV); the hand check `tests/shield_xtalk.test` shield-fault-hand (Cc/(C_load + Cc)·VDD against the simulated fault copy, within 10 %; C_load the victim's extracted MiM and wiring, 1059 fF) | covered (`signoff run signoff/primitives.toml`: the fixture's drc, lvs and pex pass, spec worst 20.3 µV) |
 | O3 / L2 | the short integ record reached 57 % of full scale and seed 1 started with fifteen equal chips | frame_timing-3.7, 3.8, 3.9 (largest \|x\| ≥ 90 % of full scale, a pick below refused), 2.4, 2.5 (a seed with a first-16 run over 4 refused), 2.1, 2.3 (chips against committed fixtures and a second model); the integ bench | timing covered; integ bench not built yet |
 | O4 | the offset figure depended on the window by up to 8x | the offset bench (one window with PHI held at +1, after a whole reset); a hand check of I_os·Tc/C | not built yet |
 | O5 | the three-tone set at 100 mV a tone overdrives the Gm; 2.6 µV·s was quoted, not computed | frame_timing-5.1 (window integral against numpy), 5.2 (against a fine Tcl sum), 3.1 (200 mV summed over the tones), 3.3, 3.4 (full scale computed: 2.747 µV·s, `tclsh design/frame_timing.tcl`) | covered |
@@ -38,4 +38,4 @@ run; "not built yet" means the part the finding is about does not exist yet.
 |---|---|---|---|
 | I3-1 | the kit scales a device's mismatch by its subcircuit parameter `mult`, not by ngspice's instance `m`: a schematic netlist written with `m=8` overstates that device's mismatch by about √8 (one tt_mm sample of the OTA pair's schematic read 11.1 mV where 40 extracted samples give σ 3.35 mV). Extracted netlists, one device a finger, are right, and signoff's mismatch rows run on them | `diffpair_offset` on the extraction | open: a mismatch row judged on a schematic (`ROW/schematic`, or the path's stretch rows before layout) will read high until the schematic netlists state fingers so the kit scales them right |
 | I4-1 | the MIM array ties its dummy ring to one bottom-plate port (B1 by default), which adds about 100 fF of substrate capacitance to that plate and about 0.9 fF to C(T1, B1); in the path this loads A+'s bottom plate more than A−'s | `cap_ratio_error` (met with the tie in place) | open for the path layout: choose `-tie` there, or give the dummies a port of their own |
-| I5-1 | signoff extracts wire resistance only where a cell's netlist holds devices, so the wires-only crosstalk fixture is judged on capacitance alone (about 1e-6 µV); with the kit's sheet resistances put back the victim reads 0.73 µV at its load (shield grounded at both ends) and 22 µV at its far, unloaded end | `tests/cases/shield_rc_ladder.sp` | open on a tool limit (`signoff/pending`, primitives:lvs:shield_xtalk_*); both figures are far under 200 µV |
+| I5-1 | signoff extracts wire resistance only where a cell's netlist holds devices, so the wires-only crosstalk fixture was judged on capacitance alone (about 1e-6 µV) | the fixture's own 1 pF MiM loads: its lvs matches (2 devices, 5 ports) and its pex holds 9 resistors of wiring; `signoff run signoff/primitives.toml`: worst 20.3 µV at ff, 0 °C, 1.98 V (16.2 to 20.3 µV over 18 points); second simulation `tests/cases/shield_rc_ladder.sp`: 3.1 µV at the load with the shield tied at x = 0 only, as the bench ties the fixture (0.73 µV tied at both ends, as in the path) | covered; signoff's figure is about 6 times the ladder's: its netlist spreads each net's capacitance over four of its pieces by name, not by place, which puts 15 of P's 20.5 fF to SHIELD on the MiMs' bottom-plate pieces (the victims follow them), and lumps the route's shield into one piece 1.85 Ω from the port, where the ladder spreads it along the route; both are pessimistic, and every figure is far under 200 µV |
