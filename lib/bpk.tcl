@@ -511,7 +511,8 @@ proc bpk::mos_row {args} {
 # The nets of a matched row built from two-finger units S|g D g|S, with DUMMIES single
 # fingers at each end. Every unit boundary is a source strip, so units of different devices
 # sit side by side in any order (interdigitated or common-centroid); a dummy has gate,
-# source and drain on the source net (mos_row ties such a lone gate to its strip).
+# source and drain on the source net (mos_row ties the dummies at each row end, one gate
+# group, to that end's strip).
 #   units: list of {drain gate}, one a unit, left to right
 # Returns a dict: strips, gates (for mos_row) and owner (each gate's drain net, or
 # "dummy"), so a caller can find each device's fingers in the placement.
