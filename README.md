@@ -63,7 +63,7 @@ The numbers of the documents' low-frequency prototype (*Mixed-Signal Implementat
 Front-end and ADC for Compressive Sensing*, part "Low-Frequency Prototype with off-the-Shelf
 Components"), recomputed by `tclsh design/frame_timing.tcl` (`make timing`). The table
 between the markers is the first table of its `-markdown` output
-(`tclsh design/frame_timing.tcl -markdown > docs/timing.md`, which also holds the phases,
+(`tclsh design/frame_timing.tcl -markdown > doc/timing.md`, which also holds the phases,
 seeds, full scale and alias figures); `tests/frame_timing.test` fails when either is stale.
 
 <!-- frame timing table: generated, do not edit -->
