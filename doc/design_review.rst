@@ -1,0 +1,402 @@
+Design review
+=============
+
+Each finding of the plan's reviews, and of our own runs on the library, is kept here with the
+case that fails, how much it matters, what we changed (or why nothing), and the test or run
+that covers it. A finding whose part is not built yet names the test or run that will cover it,
+and its state says so. Severity is one of: breaks a row (a binding row fails on a correct-looking
+design), false pass (a broken design would pass), false fail (a sound design would fail),
+budget (CPU time or current), or usability.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - O1
+     - Every dump, reset and hold switch is a transmission gate, but the path had no complement
+       controls. A dump driven from HOLD or RST leaves a Gm copy open in the 0.5 µs dead time
+       (about 30 mV on 1 pF, −28 dB).
+     - breaks a row
+     - Complementary control ports (INTx, INTx_B, RSTx, RSTx_B). The dump switch is driven by
+       INTx_B, so the copy is never open.
+     - ``tests/frame_timing.test`` 4.1, 4.2, 4.3, 4.3b, 4.3c; the integ bench
+     - timing covered, integ bench not built
+   * - O2
+     - ``shield_crosstalk`` had no victim in any layout, so it read about 0 µV with or without
+       the shield.
+     - false pass
+     - The fixture ``shield_xtalk_*`` carries a victim wire outside each shield, each ending on
+       its own 1 pF MiM. The fault ``shield_removed`` deletes the shield from a copy.
+     - ``[[fault]] shield_removed``; the row at 18 points; ``tests/shield_xtalk.test``
+     - covered
+   * - O3, L2
+     - The short integ record reached 57 % of full scale, and seed 1 began with fifteen equal
+       chips, so compression and chip-edge errors went unseen.
+     - false pass
+     - The record is a whole frame at 90 % of full scale or more, and seeds with a first-16
+       run over 4 are refused.
+     - ``tests/frame_timing.test`` 2.4, 2.5, 3.7, 3.8, 3.9; the integ bench
+     - timing covered
+   * - O4
+     - The offset figure depended on the window by up to 8×.
+     - false pass
+     - One window with PHI held at +1 after a whole reset, starting on a CHOP edge (U3).
+     - the offset bench; a hand check of I_os·Tc/C
+     - not built
+   * - O5
+     - The three-tone set at 100 mV a tone overdrives the Gm, and full scale was quoted, not
+       computed.
+     - breaks a row
+     - Full scale is the tones' sum, 200 mV peak differential. The timing script computes the
+       largest window integral (2.747 µV·s).
+     - ``tests/frame_timing.test`` 3.1, 3.3, 3.4, 5.1, 5.2
+     - covered
+   * - L1
+     - Error and PSRR rows never see mismatch on a matched extraction, and window 0 started
+       with no reset.
+     - false pass
+     - Stretch rows ``integ_error_mismatch`` and ``psrr_ac_mismatch``. A whole reset before
+       window 0 in every record.
+     - the two stretch rows; ``tests/frame_timing.test`` 4.4, 4.5, 4.6, 4.11
+     - timing covered, rows not built
+   * - L3
+     - The chip rate is half the real band's Nyquist rate, so tones f and 200 kHz − f alias.
+     - none for the path
+     - The timing stays the documents'. The script prints the alias coherence, and the OMP
+       study reports each tone's margin and repeats at 400 kHz chips.
+     - ``tests/frame_timing.test`` 1.2, 5.6 to 5.9; the OMP study
+     - timing covered, study not run
+   * - L4
+     - Register file: one falling edge closed the read latch and started precharge, WA and WD
+       had to be held through the high phase, and an unwritten word could be read.
+     - breaks a row
+     - Inputs registered at the rising edge, precharge from a delayed clock, inputs changing
+       0.3 ns after each rising edge, every word written before it is read.
+     - the pattern bench at 18 points; a test of the read-latch margin
+     - not built
+   * - L5
+     - Locked rows covered the OTA with the path, and schematic rows are judged as
+       ``ROW/schematic``.
+     - false pass
+     - Locked rows name cells by generator prefix and block.
+     - ``signoff lock`` in every run
+     - covered
+   * - B1
+     - The path's transient benches cost at least three times the plan's CPU.
+     - budget
+     - CI runs the short form; the full conditions run by ``make characterise``. Each bench
+       prints its frame cost.
+     - CI wall time in every closing note
+     - open until the path benches exist
+   * - B2
+     - Register-file runs and Liberty characterisation had no CI budget.
+     - budget
+     - Pattern at three corners in CI; Liberty by ``make views``; signoff's ``arcs``
+       re-simulates the committed Liberty.
+     - CI time; the one-arc test
+     - not built
+   * - B3
+     - A 6-window record reads optimistic and depends on the seed (31 to 55 dB for one error
+       that reads 40 dB over whole frames).
+     - false pass
+     - The error is taken over a whole frame of 16 windows.
+     - ``tests/frame_timing.test`` 3.7, 6.2; the integ bench
+     - timing covered
+   * - B4
+     - The noiseless transient cannot see noise (about −43 dB from the output branches).
+     - false pass
+     - The integ bench adds noise from ``.noise`` in two parts (see S2, G2, T3).
+     - the integ bench; ``noise_db`` against the hand figure at tt
+     - not built
+   * - B5
+     - Build steps far over three hours; the library's benches in no step.
+     - budget
+     - One generator and its bench an issue.
+     - the issues themselves
+     - covered for the library
+
+Second review: the path, before it is built
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - S1
+     - With an NMOS input pair and every node at 0 V, reset ties each input to its output at
+       0 V. The pair stays off, the first-stage outputs rise to VDD and the PMOS second stage
+       stays off, so the OTA latches. A bench started from a solved operating point never sees
+       it.
+     - breaks every path row
+     - A start-up device that conducts only while the output common mode is low. Every path
+       bench starts from VDD ramped from 0 V with every capacitor discharged.
+     - the OTA start-up bench; the integ bench's ramp start; ``design/ota_sizing.tcl`` sizes
+       the device
+     - not built
+   * - S2
+     - The plan weighted the integrator's output noise by the current weight
+       \|Tc·sinc(πfTc)\|², which gives V²·s², so 2 mV rms of noise reads −100 dB.
+     - false pass
+     - Noise that passes through the chopper is taken as current at the virtual ground and
+       weighted per window (G2). The OTA's own noise is added once as a sampled variance (T3).
+     - the weighting tests of ``design/gm_sizing.tcl``; ``noise_db`` against the hand figure
+     - weighting covered, bench not built
+   * - G1
+     - The planned mirror copies are slow. One pole of 10 ns reads 46 dB on its own, and the
+       library's 1:1:1 mirror at 0.2 µA has 24 to 26 ns (38 dB).
+     - breaks a row
+     - The signal reaches the choppers through fast nodes only (a common-gate divider). With
+       CHOP on the chip grid the delay turns into a gain, and the budget moves to the clocks
+       (U2).
+     - the delay tests of ``design/gm_sizing.tcl``; the Gm bench's ``delay_ns``
+     - hand model covered, bench not built
+   * - G2
+     - Holding the chopper at +1 in the noise weight piles flicker onto low frequencies. The
+       mirror's noise reads 6.8 dB high, so a path on budget fails.
+     - false fail
+     - Each window's own chip transform from a fixed f_low = 10 Hz, averaged over 16 windows.
+     - white noise gives Tc·Si/(2C²) with either weight; 1/f reads lower with the chips
+     - covered by the sizing script's tests
+   * - G3
+     - A reset that clamps both inputs and outputs to VCM runs the OTA open loop on its
+       offset and leaves 0.3 to 0.5 V on the caps.
+     - breaks a stretch row, eats swing
+     - Reset in unity feedback (a switch across each cap).
+     - a schematic copy with 3 mV at one input holds under 5 mV after reset
+     - not built
+   * - E1
+     - A flipped-voltage-follower Gm with a 10:1:1 mirror met neither −52 dB of distortion nor
+       of noise at all three corners, with 60 ns of delay.
+     - risk to a row
+     - Replaced by the common-gate divider and chopper stabilisation (E2, E3).
+     - the Gm sizing script against the Gm benches
+     - open
+
+Review of the built library
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - P1
+     - ``tgate_ron`` was measured at VDD/2, which is not the worst point of a 1:2 switch. At
+       ss, 0 °C, 1.62 V the chopper's 1/2 µm switch reads 206 kΩ at 0.854 V.
+     - false pass
+     - The row takes the worst over 0.8 to 1.0 V, the bench sweeps the input, and the chopper
+       switch is resized.
+     - the row at 18 points
+     - see the table's end
+   * - P2
+     - ``mirror_ratio_error`` held every drain at the gate voltage with nominal models, so it
+       read 8e-10 % and could catch only a wrong finger count.
+     - false pass
+     - The outputs are held at VCM, and the row's cell is the path's bias mirror. A stretch
+       row prints the 40-sample mismatch.
+     - both rows at the library's corners; a Pelgrom figure at one point
+     - see the table's end
+   * - P3
+     - The ``tgate_ron`` hand check accepted a ratio of 0.5 to 2 while its hand figure read
+       15 % low, so a bench that halved the resistance passed.
+     - false pass
+     - A tolerance that a factor of 2 either way fails.
+     - the cross-check's planted cases in ``tests/tgate_ron.test``
+     - see the table's end
+   * - P4
+     - Our own ring and route checks caught 16 of 26 harmful single-shape faults. A ring's
+       port label moved off its metal and a 0.3 µm cut across a shield plane both survived.
+     - false pass
+     - Every ring and route size is judged by signoff's lvs inside a fixture that holds a
+       device. The ring check confirms each port's node, and the route check reads the
+       planes.
+     - the fixtures at drc, lvs and pex; the survivors as cases in ``tests/cases/``
+     - see the table's end
+   * - P5
+     - A designer's own size lands in our ``build/`` and fails the next ``rebuilt``, and a
+       generated symbol needs a search path and a manual include.
+     - usability
+     - An output folder for one-off cells, symbols that bring their netlist, a user xschemrc
+       and a README section.
+     - a test that builds a size elsewhere and simulates it in a kit schematic
+     - see the table's end
+
+Third review: the revised measure
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - T1
+     - A fitted time shift forgives a pure 60 ns delay (30.9 dB reads over 300 dB).
+     - false pass
+     - ``integ_error`` fits the gain alone. The time-shifted figure is printed for diagnosis
+       only.
+     - a behavioural path with a 60 ns input delay fails the row
+     - not built
+   * - T2
+     - A fitted time shift also absorbs chopper timing faults of either sign.
+     - false pass
+     - No time shift in the row.
+     - behavioural records with PHI 40 ns late and with falling edges 30 ns late fail
+     - not built
+   * - T3
+     - Chip-weighting the OTA's own output noise over-reads it by the sum of squared chip
+       steps in a window (about 18×).
+     - false fail
+     - Chip weighting only for current noise that passes through the chopper. The OTA's and
+       reset switches' noise is added once as the sampled hold-state variance with 2kT/C.
+     - a behavioural integrator with white noise at the OTA input reads its sampled variance
+       within 20 %
+     - not built
+   * - T4
+     - Fitting on 16 windows biases the figure high (45.0 dB reads 45.56 dB).
+     - false pass
+     - The residual is scaled by N/(N − 1).
+     - a planted uncorrelated error at 45.5 dB reads under 46 dB on average over seeds
+     - not built
+   * - T5
+     - One gain and offset for both integrators while other static errors count in full.
+     - inconsistent measure
+     - Only the gain is fitted. The budget holds the A/B gain difference (0.2 %) and static
+       offsets (0.3 mV).
+     - ``design/path_budget.tcl``; the offset-planted OTA copy through the integ bench
+     - budget covered, bench not built
+
+Exploratory runs E2 and E3
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - E2
+     - A low-delay Gm (degenerated pair into a common-gate divider) met the delay budget but
+       read 42.3 to 45.6 dB with noise, because a class-A output share carries more DC than
+       the peak signal and its flicker corner is near 50 kHz.
+     - risk to a row
+     - Chopper stabilisation removes flicker. Wide tails restore linearity.
+     - the Gm sizing script's noise and linearity terms; the Gm benches
+     - open
+   * - E3
+     - With flicker removed and wide tails, the white floor at ss still reads −48.8 dB against
+       the −50 dB budget.
+     - risk to a row
+     - A Gm-tracking bias or class-AB shares, chosen in the Gm sizing.
+     - ``design/gm_sizing.tcl`` at ss; the Gm noise bench
+     - open
+
+Fourth review: the chopper-stabilised transconductor
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - U1
+     - A signal chopper driven by PHI XOR CHOP swaps the long Gm-to-chopper wire 69 times a
+       window and leaks across the virtual grounds (57.5 dB at 20 fF).
+     - breaks a row
+     - Separate un-chopper gates at each Gm copy's output, and a C_p·f_swap/A term in the
+       budget.
+     - ``design/path_budget.tcl``; the integ bench with the wire as a lumped capacitor
+     - budget covered, bench not built
+   * - U2
+     - With CHOP on the chip grid a delay is a gain of 0.4 % per ns a copy, so unequal copy
+       delays are an A/B gain error, and PHI lagging CHOP by 10 ns reads 45.6 dB.
+     - breaks a row
+     - Copies' effective delays matched within 0.25 ns, PHI within 2 ns of CHOP, one CHOP net
+       routed mirror-symmetric to both un-choppers.
+     - the budget script; planted skews in the Gm window bench
+     - budget covered, bench not built
+   * - U3
+     - At 76 CPU-s a chopped frame the CI table was three times short, and with CHOP the
+       offset window must start on a CHOP edge.
+     - budget
+     - The frame cost is measured at the Gm bench. 800 kHz CHOP is weighed against flicker.
+     - the frame cost printed by the benches; a test that the offset window starts on a CHOP
+       edge
+     - open
+   * - U4
+     - The layout check named only PHI and PHIB, while CHOP and every net it drives switch at
+       the virtual ground. 0.17 fF of differential coupling uses the whole offset budget.
+     - false pass
+     - The check takes its clock nets from the netlist. Faults delete a shield segment beside
+       CHOP and beside an internal clock net.
+     - the layout check's tests and faults
+     - not built
+
+Found while building the library
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - I3-1
+     - The kit scales a device's mismatch by its subcircuit parameter ``mult``, not by the
+       instance ``m``. A schematic netlist with ``m=8`` overstates mismatch by about √8.
+     - false fail on a schematic
+     - None in the kit. Extracted netlists, one device a finger, are right, and the mismatch
+       rows run on them.
+     - ``diffpair_offset`` on the extraction
+     - open for rows judged on a schematic
+   * - I4-1
+     - The MIM array ties its dummy ring to B1, which adds about 100 fF to that bottom plate.
+     - risk to the path
+     - To be chosen in the path layout with ``-tie``.
+     - ``cap_ratio_error`` (met with the tie in place)
+     - open
+   * - I5-1
+     - signoff extracts wire resistance only where a cell's netlist holds devices, so a
+       wires-only fixture was judged on capacitance alone.
+     - false pass
+     - The crosstalk fixture carries its own 1 pF MiM loads. signoff's figure is about 6 times
+       a distributed ladder's (20.3 against 3.1 µV), which is pessimistic.
+     - the fixture's lvs and pex; ``tests/cases/shield_rc_ladder.sp``
+     - covered

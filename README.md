@@ -14,7 +14,7 @@ shielding, symmetry and supply rejection are the point.
 4. **Views**: LEF, Verilog-A, Verilog, Liberty, datasheet (not built yet).
 
 The plan of record and its reasons are in the project's planning documents; the design
-review's findings and what covers each are in `docs/review.md`.
+review's findings and what covers each are in `doc/design_review.rst`.
 
 ## Commands
 
@@ -100,5 +100,5 @@ seeds, full scale and alias figures); `tests/frame_timing.test` fails when eithe
 `lib/` generators, `cells/` the listed sizes, `design/` hand analysis, `xschem/` benches,
 `views/` generated symbols and netlists (committed), `signoff/` configurations, the locked
 limits and the pending list, `tests/` tcltest suites with `cases/` (inputs written here),
-`fixtures/` (from elsewhere) and `faults/` (deliberate test bugs), `docs/`, `build/` (all
+`fixtures/` (from elsewhere) and `faults/` (deliberate test bugs), `doc/`, `build/` (all
 outputs; never committed).
