@@ -9,3 +9,9 @@ bpk::cells::add diffpair_cc_n_w1p0_l0p5_nf8   bpk::diffpair_cc -type n -w 1.0 -l
 bpk::cells::add diffpair_cc_n_w0p5_l0p15_nf8  bpk::diffpair_cc -type n -w 0.5 -l 0.15 -nf 8
 bpk::cells::add diffpair_cc_p_w2p0_l1p0_nf16  bpk::diffpair_cc -type p -w 2.0 -l 1.0  -nf 16
 dict set bpk::cells::role ota_input diffpair_cc_n_w1p0_l0p5_nf8
+# Long fingers, which take a tap between the rows: 16 um pairs of both types, then 24 um
+# at 16 fingers and a 20 um PMOS pair at 32.
+bpk::cells::add diffpair_cc_n_w16p0_l0p15_nf8   bpk::diffpair_cc -type n -w 16.0 -l 0.15 -nf 8
+bpk::cells::add diffpair_cc_p_w16p0_l0p15_nf8   bpk::diffpair_cc -type p -w 16.0 -l 0.15 -nf 8
+bpk::cells::add diffpair_cc_n_w24p0_l0p15_nf16  bpk::diffpair_cc -type n -w 24.0 -l 0.15 -nf 16
+bpk::cells::add diffpair_cc_p_w20p0_l0p5_nf32   bpk::diffpair_cc -type p -w 20.0 -l 0.5 -nf 32

@@ -8,3 +8,9 @@ bpk::cells::add mirror_id_n_w1p0_l2p0_r1x1x1_u4  bpk::mirror_id -type n -w 1.0 -
 bpk::cells::add mirror_id_n_w0p5_l0p5_r1x4_u2    bpk::mirror_id -type n -w 0.5 -l 0.5  -ratio {1 4}   -unit 2
 bpk::cells::add mirror_id_p_w2p0_l1p0_r4x1x1x1_u2 bpk::mirror_id -type p -w 2.0 -l 1.0 -ratio {4 1 1 1} -unit 2
 dict set bpk::cells::role gm_mirror mirror_id_n_w1p0_l2p0_r1x1x1_u4
+# Long fingers: 16 um 1:1 mirrors of both types, then eight 24 um outputs, and a wide
+# PMOS row (66 fingers) too long for its end columns to reach the middle.
+bpk::cells::add mirror_id_n_w16p0_l0p15_r1x1_u2  bpk::mirror_id -type n -w 16.0 -l 0.15 -ratio {1 1} -unit 2
+bpk::cells::add mirror_id_p_w16p0_l0p15_r1x1_u2  bpk::mirror_id -type p -w 16.0 -l 0.15 -ratio {1 1} -unit 2
+bpk::cells::add mirror_id_n_w24p0_l0p15_r1x1x1x1x1x1x1x1x1_u2 bpk::mirror_id -type n -w 24.0 -l 0.15 -ratio {1 1 1 1 1 1 1 1 1} -unit 2
+bpk::cells::add mirror_id_p_w20p0_l0p5_r4x4_u8   bpk::mirror_id -type p -w 20.0 -l 0.5 -ratio {4 4} -unit 8

@@ -133,13 +133,15 @@ proc bpk::limit_value {lim} {
 proc bpk::check_range {o v min max unit} {
     set lo [bpk::limit_value $min]
     set hi [bpk::limit_value $max]
-    set show [expr {$unit eq "um" ? "bpk::nm_to_um" : "string cat"}]
+    set show [list apply {{unit nm} {
+        expr {$unit eq "um" ? "[bpk::nm_to_um $nm] um" : $nm}
+    }} $unit]
     if {$lo ne "" && $v < $lo} {
         set why [expr {[string is integer -strict $min] ? "" : " ([bpk::rules::where $min])"}]
-        error "$o: [{*}$show $v] $unit is below the minimum [{*}$show $lo] $unit$why"
+        error "$o: [{*}$show $v] is below the minimum [{*}$show $lo]$why"
     }
     if {$hi ne "" && $v > $hi} {
-        error "$o: [{*}$show $v] $unit is above the maximum [{*}$show $hi] $unit"
+        error "$o: [{*}$show $v] is above the maximum [{*}$show $hi]"
     }
 }
 
@@ -261,28 +263,31 @@ proc bpk::contact_strap {type x0 y0 x1 y1 {m1 1}} {
 }
 
 # A tap strip (ptap or ntap diffusion) over the box, contacted along its length, with li,
-# mcon and a metal1 rail over the whole box. Returns the rail's box.
-proc bpk::tap_strip {kind x0 y0 x1 y1} {
+# and unless M1 is 0, mcon and a metal1 rail over the whole box. Returns the box.
+proc bpk::tap_strip {kind x0 y0 x1 y1 {m1 1}} {
     set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
     set cont [expr {$kind eq "ptap" ? "psc" : "nsc"}]
     bpk::paint $diff $x0 $y0 $x1 $y1
-    set cw [bpk::rules::get contact_width]
-    set along [bpk::rules::get tapc_encl_one]
-    if {($x1 - $x0) >= ($y1 - $y0)} {
-        set cy [expr {($y0 + $y1) / 2}]
-        set c0 [bpk::snap_down [expr {$cy - $cw / 2}]]
-        bpk::contact_strap $cont [expr {$x0 + $along}] $c0 [expr {$x1 - $along}] [expr {$c0 + $cw}] 0
-        set lo $c0; set hi [expr {$c0 + $cw}]
-        bpk::paint mcon [expr {$x0 + $along}] $lo [expr {$x1 - $along}] $hi
-        bpk::paint m1 $x0 $y0 $x1 $y1
-    } else {
-        set cx [expr {($x0 + $x1) / 2}]
-        set c0 [bpk::snap_down [expr {$cx - $cw / 2}]]
-        bpk::contact_strap $cont $c0 [expr {$y0 + $along}] [expr {$c0 + $cw}] [expr {$y1 - $along}] 0
-        bpk::paint mcon $c0 [expr {$y0 + $along}] [expr {$c0 + $cw}] [expr {$y1 - $along}]
+    set c [bpk::tap_contact $x0 $y0 $x1 $y1]
+    bpk::contact_strap $cont {*}$c 0
+    if {$m1} {
+        bpk::paint mcon {*}$c
         bpk::paint m1 $x0 $y0 $x1 $y1
     }
     return [list $x0 $y0 $x1 $y1]
+}
+
+# The contact area of a tap strip over the box: one contact wide, centred across the
+# strip, and along it inside the tap's enclosure.
+proc bpk::tap_contact {x0 y0 x1 y1} {
+    set cw [bpk::rules::get contact_width]
+    set along [bpk::rules::get tapc_encl_one]
+    if {($x1 - $x0) >= ($y1 - $y0)} {
+        set c0 [bpk::snap_down [expr {($y0 + $y1) / 2 - $cw / 2}]]
+        return [list [expr {$x0 + $along}] $c0 [expr {$x1 - $along}] [expr {$c0 + $cw}]]
+    }
+    set c0 [bpk::snap_down [expr {($x0 + $x1) / 2 - $cw / 2}]]
+    return [list $c0 [expr {$y0 + $along}] [expr {$c0 + $cw}] [expr {$y1 - $along}]]
 }
 
 proc bpk::snap_down {nm} {
@@ -504,6 +509,84 @@ proc bpk::mos_row {args} {
     return [dict create x0 $x0 x1 [expr {$x0 + $width}] width $width \
         pc_lo $pc_lo pc_hi $pc_hi bar_hi $bar_hi pge $pge stub_x $stub_x gate_x $gate_x \
         finger_x $finger_x finger_y [expr {$y0 + $w / 2.0}]]
+}
+
+# ---------------------------------------------------------------- latch-up taps
+
+# The parts of DIFFS (boxes, nm) that lie farther than REACH from every box of CONTACTS, as
+# boxes; none when every diffusion is within reach. Magic grows each tap contact as a
+# square, so the distance is the larger of |dx| and |dy|. Wells are left out because no
+# generator puts a well edge between a row and its taps.
+proc bpk::beyond_reach {diffs contacts reach} {
+    set grown [lmap c $contacts {
+        lassign $c x0 y0 x1 y1
+        list [expr {$x0 - $reach}] [expr {$y0 - $reach}] [expr {$x1 + $reach}] [expr {$y1 + $reach}]
+    }]
+    set out {}
+    foreach d $diffs {
+        lassign $d dx0 dy0 dx1 dy1
+        set xs [list $dx0 $dx1]
+        set ys [list $dy0 $dy1]
+        foreach g $grown {
+            lassign $g gx0 gy0 gx1 gy1
+            foreach x [list $gx0 $gx1] { if {$x > $dx0 && $x < $dx1} { lappend xs $x } }
+            foreach y [list $gy0 $gy1] { if {$y > $dy0 && $y < $dy1} { lappend ys $y } }
+        }
+        set xs [lsort -integer -unique $xs]
+        set ys [lsort -integer -unique $ys]
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+                set mx [expr {($xa + $xb) / 2.0}]
+                set my [expr {($ya + $yb) / 2.0}]
+                set near 0
+                foreach g $grown {
+                    lassign $g gx0 gy0 gx1 gy1
+                    if {$mx >= $gx0 && $mx <= $gx1 && $my >= $gy0 && $my <= $gy1} { set near 1; break }
+                }
+                if {!$near} { lappend out [list $xa $ya $xb $yb] }
+            }
+        }
+    }
+    return $out
+}
+
+# Fails, naming OPT of generator GEN, when a diffusion of a TYPE (n or p) device lies beyond
+# the latch-up reach of every tap contact. WHAT says which parameters made it so.
+proc bpk::check_reach {gen opt what type diffs contacts} {
+    set rule [expr {$type eq "n" ? "lu_ptap_reach" : "lu_ntap_reach"}]
+    set reach [bpk::rules::get $rule]
+    set gaps [bpk::beyond_reach $diffs $contacts $reach]
+    if {![llength $gaps]} return
+    lassign [lindex $gaps 0] x0 y0 x1 y1
+    set tap [expr {$type eq "n" ? "p-tap" : "n-tap"}]
+    error "$gen: -$opt: with $what, [string toupper $type]-diffusion lies farther than\
+        [bpk::nm_to_um $reach] um from every $tap contact ([bpk::rules::where $rule]),\
+        from ([bpk::nm_to_um $x0], [bpk::nm_to_um $y0]) to ([bpk::nm_to_um $x1], [bpk::nm_to_um $y1]) um"
+}
+
+# Tap columns of KIND on both sides of a row whose diffusion spans X0..X1: diffusion, li
+# and metal1 from Y0 to Y1 (so they can overlap a rail's), contacted from CY0 to CY1, one
+# diffusion space clear of the row. Returns {boxes contacts}, two of each, left first.
+proc bpk::side_taps {kind x0 x1 y0 y1 cy0 cy1 {draw 1}} {
+    set gap [bpk::rules::get diff_space]
+    set cw [bpk::rules::get contact_width]
+    set tw [expr {2 * $cw}]
+    set boxes [list \
+        [list [expr {$x0 - $gap - $tw}] $y0 [expr {$x0 - $gap}] $y1] \
+        [list [expr {$x1 + $gap}] $y0 [expr {$x1 + $gap + $tw}] $y1]]
+    set contacts {}
+    foreach b $boxes {
+        lassign $b xa - xb -
+        set c [list [expr {$xa + ($tw - $cw) / 2}] $cy0 [expr {$xa + ($tw + $cw) / 2}] $cy1]
+        lappend contacts $c
+        if {!$draw} continue
+        bpk::paint [expr {$kind eq "ptap" ? "psd" : "nsd"}] {*}$b
+        bpk::paint li {*}$b
+        bpk::paint m1 {*}$b
+        bpk::paint [expr {$kind eq "ptap" ? "psc" : "nsc"}] {*}$c
+        bpk::paint mcon {*}$c
+    }
+    return [list $boxes $contacts]
 }
 
 # ---------------------------------------------------------------- matched rows

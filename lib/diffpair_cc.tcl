@@ -1,29 +1,4 @@
-# bpk::diffpair_cc: two matched MOS devices A and B in a common-centroid pattern over two
-# rows, for a differential pair (ports DA DB GA GB S B).
-#
-# Each device is built from two-finger units S|g D g|S (bpk::unit_row), so every unit
-# boundary is a source strip. Row 1 holds a pattern that reads the same both ways (ABBA,
-# ABBAABBA, AABBBBAA ...), row 2 the same pattern with A and B exchanged (BAAB ...). Then a
-# half turn about the cell's centre maps the whole layout onto itself with A and B exchanged:
-# rows, tracks, strap columns and every stub. Both devices see the same wiring, and the
-# centroids of A's and B's fingers coincide.
-#
-# Floorplan, bottom to top (the top half is the bottom half turned by 180 degrees):
-#   B rail        tap strip, metal1                  (body)
-#   GB_lo track   metal2
-#   GA_lo track   metal2, row 1's gate contacts just above it
-#   row 1         pattern, gate contacts below, strips wired up
-#   DA1 DB1 S DA2 DB2   metal2 tracks between the rows; row 1 reaches DA1 DB1 S, row 2
-#                 reaches S DA2 DB2, so a column never carries two nets
-#   row 2         pattern with A and B exchanged, gate contacts above, strips wired down
-#   GB_hi track   metal2, row 2's gate contacts just below it
-#   GA_hi track   metal2
-#   B rail        tap strip, metal1
-# Strap columns (metal1, via1 to the tracks), outside in on the left: B, GA, DA; on the
-# right, turned: DA's image DB, then GB, then B. A p-type pair sits in one n-well.
-#
-# -w is the finger width, -nf the fingers of each device (a multiple of 8: two units of
-# each device in each row), -dummies the dummy fingers at each end of each row.
+# Common-centroid differential pair: devices A and B over two rows, alike under a half turn
 
 proc bpk::diffpair_cc {cellname args} {
     set o [bpk::options bpk::diffpair_cc {
@@ -50,12 +25,16 @@ proc bpk::diffpair_cc {cellname args} {
     }
     bpk::diffpair_cc_check_pattern $pattern $units
 
-    # rule values used by the floorplan
+    # floorplan rules
     set rules [bpk::mos_floorplan_rules $type]
     dict with rules {}
     set track   [expr {$via + $m2s}]   ;# track to track
 
-    # ---- the rows' nets
+    # row nets
+    # Every unit boundary is a source strip. Row 1 reads the same both ways and row 2 is row 1
+    # with A and B exchanged, so a half turn about the cell's centre maps the layout onto
+    # itself with A and B exchanged: rows, tracks, strap columns and every stub. Both devices
+    # see the same wiring, and their centroids coincide.
     set rows {}
     foreach r $pattern {
         set u {}
@@ -66,9 +45,9 @@ proc bpk::diffpair_cc {cellname args} {
     lassign [bpk::row_pitch $l] strip pitch
     set width [expr {($n + 1) * $strip + $n * $l}]
 
-    # ---- place: x of the strap columns and the row, y of every part bottom to top
-    # columns outside in from the left: B, GA, DA, each one via wide, metal1 space apart;
-    # the innermost keeps metal1 space from the first strip's stub
+    # place the strap columns, outside in from the left: B, GA, DA
+    # The right side holds their half-turn images B, GB, DB. The innermost column keeps
+    # metal1 space from the first strip's stub.
     set stub_in [expr {($strip - $via) / 2}]
     set col_da1 [expr {$stub_in - $m1s}]
     set col_ga1 [expr {$col_da1 - $via - $m1s}]
@@ -78,6 +57,10 @@ proc bpk::diffpair_cc {cellname args} {
     set col_ga [list [expr {$x0 + $col_ga1 - $via}] [expr {$x0 + $col_ga1}]]
     set col_b  [list 0 $via]
     set W [expr {2 * $x0 + $width}]          ;# the half turn: x -> W - x
+
+    # place, bottom to top: B rail, GB and GA, row 1 (gate contacts below), DA DB S DA DB,
+    # row 2 (gate contacts above), GB and GA, B rail; row 1 reaches the first DA DB and S,
+    # row 2 S and the second DA DB, so a stub never crosses another net's track
     set y 0
     set rail_lo [list $y [incr y $rail_h]]
     set gb_lo   [list [incr y [expr {$m1s + $m1v}]] [incr y $via]]
@@ -108,8 +91,25 @@ proc bpk::diffpair_cc {cellname args} {
         error "bpk::diffpair_cc: internal: rows too close"
     }
 
+    # latch-up taps
+    # The rails reach rows of short fingers. Longer fingers get a third tap between the rows,
+    # li only because the drain stubs cross it on metal1, and tied to the B columns.
+    set tap [expr {$type eq "n" ? "ptap" : "ntap"}]
+    set reach [bpk::rules::get [expr {$type eq "n" ? "lu_ptap_reach" : "lu_ntap_reach"}]]
+    set diffs [list [list $x0 $dn0 [expr {$x0 + $width}] $dn1] \
+        [list $x0 $dp0 [expr {$x0 + $width}] [expr {$dp0 + $w}]]]
+    set contacts [lmap r [list $rail_lo $rail_hi] {
+        bpk::tap_contact 0 [lindex $r 0] $W [lindex $r 1]
+    }]
+    set tap_mid {}
+    if {[llength [bpk::beyond_reach $diffs $contacts $reach]]} {
+        set tap_mid [list [expr {$H / 2 - $rail_h / 2}] [expr {$H / 2 + $rail_h / 2}]]
+        lappend contacts [bpk::tap_contact 0 [lindex $tap_mid 0] $W [lindex $tap_mid 1]]
+    }
+    bpk::check_reach bpk::diffpair_cc w "fingers of [bpk::nm_to_um $w] um" $type $diffs $contacts
+
     bpk::begin $cellname
-    # ---- rows
+    # rows
     set r1 [bpk::mos_row -type $type -w $w -l $l -x $x0 -y $dn0 -flip 1 \
         -strips [dict get [lindex $rows 0] strips] -gates [dict get [lindex $rows 0] gates] \
         -buses [list DA $da1 DB $db1 S $s_tr GA $ga_lo GB $gb_lo]]
@@ -123,8 +123,7 @@ proc bpk::diffpair_cc {cellname args} {
         error "bpk::diffpair_cc: -pattern: {$pattern}: $off"
     }
 
-    # ---- tracks: each runs to the strap columns of both sides, so the half turn maps the
-    #      layout onto itself
+    # tracks, each out to the strap columns of both sides
     set mid_x0 [expr {[lindex $col_da 0] - $m2v}]
     foreach span [list $da1 $db1 $s_tr $da2 $db2] {
         bpk::paint m2 $mid_x0 [lindex $span 0] [expr {$W - $mid_x0}] [lindex $span 1]
@@ -133,7 +132,7 @@ proc bpk::diffpair_cc {cellname args} {
     foreach span [list $ga_lo $gb_lo $ga_hi $gb_hi] {
         bpk::paint m2 $gate_x0 [lindex $span 0] [expr {$W - $gate_x0}] [lindex $span 1]
     }
-    # ---- strap columns: DA and GA on the left, their half-turn images DB and GB on the right
+    # strap columns
     bpk::strap_column {*}$col_da [list $da1 $da2]
     bpk::strap_column {*}$col_ga [list $ga_lo $ga_hi]
     set turn_x [list apply {{W span} {
@@ -143,18 +142,24 @@ proc bpk::diffpair_cc {cellname args} {
     set colr_ga [{*}$turn_x $col_ga]
     bpk::strap_column {*}$colr_da [list $db2 $db1]
     bpk::strap_column {*}$colr_ga [list $gb_hi $gb_lo]
-    # ---- body: a tap strip along the outside of each row, joined by a metal1 column at
-    #      each side
-    set tap [expr {$type eq "n" ? "ptap" : "ntap"}]
+    # body: rails joined by a metal1 column at each side
     bpk::tap_strip $tap 0 [lindex $rail_lo 0] $W [lindex $rail_lo 1]
     bpk::tap_strip $tap 0 [lindex $rail_hi 0] $W [lindex $rail_hi 1]
     foreach col [list $col_b [{*}$turn_x $col_b]] {
         bpk::paint m1 [lindex $col 0] 0 [lindex $col 1] $H
     }
+    if {[llength $tap_mid]} {
+        bpk::tap_strip $tap 0 [lindex $tap_mid 0] $W [lindex $tap_mid 1] 0
+        lassign [bpk::tap_contact 0 [lindex $tap_mid 0] $W [lindex $tap_mid 1]] - c0 - c1
+        foreach col [list $col_b [{*}$turn_x $col_b]] {
+            set mx [expr {([lindex $col 0] + [lindex $col 1] - $cw) / 2}]
+            bpk::paint mcon $mx $c0 [expr {$mx + $cw}] $c1
+        }
+    }
     if {$type eq "p"} {
         bpk::paint nwell -$nw_encl -$nw_encl [expr {$W + $nw_encl}] [expr {$H + $nw_encl}]
     }
-    # ---- label
+    # ports
     set ports {DA DB GA GB S B}
     bpk::pin DA m2 $mid_x0 [lindex $da1 0] [expr {$W - $mid_x0}] [lindex $da1 1]
     bpk::pin DB m2 $mid_x0 [lindex $db2 0] [expr {$W - $mid_x0}] [lindex $db2 1]

@@ -1,22 +1,4 @@
-# bpk::mirror_id: a current mirror, one reference and k outputs interdigitated in one row,
-# gates and sources common (ports D0 D1 ... Dk G S B; D0 is the reference's drain, which
-# the user ties to G).
-#
-# -ratio {r0 r1 ... rk} are the devices' sizes in steps of -unit fingers: device i has
-# ri * unit fingers, so output i copies ri / r0 of the reference. Fingers come in two-finger
-# units S|g D g|S (bpk::unit_row), so -unit is even and every unit boundary is a source
-# strip. The units are spread symmetrically about the row's centre: half of each device's
-# units to the left, mirrored to the right, so a device with an even unit count has its
-# centroid at the row's centre; odd units left over go in the middle, the reference's at the
-# centre.
-#
-# Floorplan, bottom to top (one column, as wide as the row):
-#   B rail        tap strip, metal1 (body)
-#   Dk ... D1 D0  metal2 tracks
-#   S track       metal2
-#   row           dummies at both ends, gate contacts above, strips wired down
-#   G track       metal2, the gate contact just below it (all gates share one poly bar)
-# A p-type mirror sits in one n-well with its n-tap.
+# Interdigitated current mirror: a reference and k outputs in one row, symmetric about its centre
 
 proc bpk::mirror_id {cellname args} {
     set o [bpk::options bpk::mirror_id {
@@ -40,11 +22,13 @@ proc bpk::mirror_id {cellname args} {
     set drains {}
     for {set i 0} {$i <= $k} {incr i} { lappend drains D$i }
 
-    # rule values used by the floorplan
+    # floorplan rules
     set rules [bpk::mos_floorplan_rules $type]
     dict with rules {}
 
-    # ---- the row's nets: units spread symmetrically
+    # row nets
+    # Device i has ratio_i * unit fingers, in units of two. Half of each device's units go
+    # left of the centre and their mirror image right of it.
     set order [bpk::mirror_id_order [lmap r $ratio {expr {$r * $unit / 2}}]]
     set units [lmap d $order {list D$d G}]
     set row [bpk::unit_row $units S $dummies]
@@ -52,7 +36,7 @@ proc bpk::mirror_id {cellname args} {
     lassign [bpk::row_pitch $l] strip pitch
     set width [expr {($n + 1) * $strip + $n * $l}]
 
-    # ---- place: y of every part, bottom to top
+    # place, bottom to top: B rail, tracks Dk ... D0 and S, row, G track
     set y 0
     set rail [list $y [incr y $rail_h]]
     incr y [expr {$m1s + $m1v}]
@@ -67,27 +51,64 @@ proc bpk::mirror_id {cellname args} {
     set g_tr [list [incr y [expr {$pcd + $cw}]] [incr y $via]]
     set H $y
 
+    # latch-up taps
+    # The drain tracks sit between the row and the B rail. When the rail can't reach the
+    # whole row, a second rail goes above the G track, joined to the first by a tap column
+    # at each row end.
+    set tap [expr {$type eq "n" ? "ptap" : "ntap"}]
+    set reach [bpk::rules::get [expr {$type eq "n" ? "lu_ptap_reach" : "lu_ntap_reach"}]]
+    set diff [list 0 $d0 $width $d1]
+    set span [list 0 $width]
+    set rail_top {}
+    set col_args {}
+    set contacts [list [bpk::tap_contact 0 [lindex $rail 0] $width [lindex $rail 1]]]
+    if {[llength [bpk::beyond_reach [list $diff] $contacts $reach]]} {
+        set rail_top [list [expr {$H + $m1v + $m1s}] [expr {$H + $m1v + $m1s + $rail_h}]]
+        set H [lindex $rail_top 1]
+        set cut_gap [expr {max([bpk::rules::get contact_space], [bpk::rules::get mcon_space])}]
+        set col_args [list $tap 0 $width 0 $H \
+            [expr {[lindex $contacts 0 3] + $cut_gap}] \
+            [expr {[lindex [bpk::tap_contact 0 [lindex $rail_top 0] $width [lindex $rail_top 1]] 1] - $cut_gap}]]
+        lassign [bpk::side_taps {*}$col_args 0] boxes columns
+        set span [list [lindex $boxes 0 0] [lindex $boxes 1 2]]
+        set contacts [concat \
+            [list [bpk::tap_contact [lindex $span 0] [lindex $rail 0] [lindex $span 1] [lindex $rail 1]]] \
+            [list [bpk::tap_contact [lindex $span 0] [lindex $rail_top 0] [lindex $span 1] [lindex $rail_top 1]]] \
+            $columns]
+    }
+    bpk::check_reach bpk::mirror_id w "fingers of [bpk::nm_to_um $w] um and [expr {$k + 2}] tracks under the row" \
+        $type [list $diff] $contacts
+
     bpk::begin $cellname
-    # ---- row
+    # row
     set buses [dict merge $tracks [dict create G $g_tr]]
     set r [bpk::mos_row -type $type -w $w -l $l -x 0 -y $d0 -flip 0 \
         -strips [dict get $row strips] -gates [dict get $row gates] -buses $buses]
     set fingers [bpk::row_fingers $r [dict get $row owner]]
-    # ---- tracks run the whole width, so the ports can be reached from either side
-    dict for {net span} $buses {
-        bpk::paint m2 0 [lindex $span 0] $width [lindex $span 1]
+
+    # tracks run the whole width, so the ports can be reached from either side
+    dict for {net track} $buses {
+        bpk::paint m2 0 [lindex $track 0] $width [lindex $track 1]
     }
-    # ---- body
-    bpk::tap_strip [expr {$type eq "n" ? "ptap" : "ntap"}] 0 [lindex $rail 0] $width [lindex $rail 1]
+
+    # body
+    bpk::tap_strip $tap [lindex $span 0] [lindex $rail 0] [lindex $span 1] [lindex $rail 1]
+    if {[llength $rail_top]} {
+        bpk::tap_strip $tap [lindex $span 0] [lindex $rail_top 0] [lindex $span 1] [lindex $rail_top 1]
+        bpk::side_taps {*}$col_args
+    }
     if {$type eq "p"} {
-        bpk::paint nwell -$nw_encl -$nw_encl [expr {$width + $nw_encl}] [expr {$H + $nw_encl}]
+        set x0 [expr {min(-$nw_encl, [lindex $span 0] - [bpk::rules::get nwell_ntap_encl])}]
+        set x1 [expr {max($width + $nw_encl, [lindex $span 1] + [bpk::rules::get nwell_ntap_encl])}]
+        bpk::paint nwell $x0 -$nw_encl $x1 [expr {$H + $nw_encl}]
     }
-    # ---- label
+
+    # ports (D0 is the reference's drain, tied to G by the user)
     set ports [concat $drains G S B]
     foreach net [concat $drains G S] {
         bpk::pin $net m2 0 [lindex [dict get $buses $net] 0] $width [lindex [dict get $buses $net] 1]
     }
-    bpk::pin B m1 0 [lindex $rail 0] $width [lindex $rail 1]
+    bpk::pin B m1 [lindex $span 0] [lindex $rail 0] [lindex $span 1] [lindex $rail 1]
     bpk::finish
 
     set gen "lib/mirror_id.tcl (bpk::mirror_id)"

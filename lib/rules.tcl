@@ -142,6 +142,7 @@ proc bpk::rules::load {{kitname sky130A}} {
         dict set value $name $v
         dict set source $name $why
     }
+    bpk::rules::load_reach $kitname $techfile $statements
     set kit $kitname
 }
 
@@ -181,4 +182,102 @@ proc bpk::rules::get {name} {
 proc bpk::rules::where {name} {
     variable source
     return [dict get $source $name]
+}
+
+# ---------------------------------------------------------------- latch-up reach
+
+namespace eval bpk::rules {
+    # name           rule id  layer the reach grows through
+    variable reach_rules {
+        lu_ptap_reach  LU.2    p-tap
+        lu_ntap_reach  LU.3    n-tap
+    }
+}
+
+# Magic checks LU.2 and LU.3 with a CIF layer of its drc style: every tap contact grown in
+# steps, cut at each well edge it may not cross, and any diffusion left outside is an
+# error. The reach is the sum of those steps, measured from the contact's edge.
+proc bpk::rules::load_reach {kitname techfile statements} {
+    variable value
+    variable source
+    variable reach_rules
+    set cifstyle ""
+    foreach st $statements {
+        if {[lindex $st 0] eq "cifstyle"} { set cifstyle [lindex $st 1] }
+    }
+    if {$cifstyle eq ""} {
+        error "kit '$kitname': no cifstyle statement in the drc section of $techfile"
+    }
+    set layers [bpk::rules::cif_templayers $techfile $cifstyle]
+    foreach {name id what} $reach_rules {
+        set missing ""
+        foreach st $statements {
+            if {[lindex $st 0] eq "cifmaxwidth" && [string first "($id)" [lindex $st end]] >= 0} {
+                set missing [lindex $st 1]
+            }
+        }
+        if {$missing eq "" || ![dict exists $layers $missing]} {
+            error "kit '$kitname': rule $name (cifmaxwidth $id) not found in $techfile"
+        }
+        # the missing layer is diffusion and-not the grown contacts
+        set reach ""
+        foreach op [dict get $layers $missing] {
+            lassign $op verb arg
+            if {$verb ne "and-not" || ![dict exists $layers $arg]} continue
+            set steps [lmap g [dict get $layers $arg] {
+                if {[lindex $g 0] ne "grow"} continue
+                lindex $g 1
+            }]
+            if {[llength $steps]} { set reach [tcl::mathop::+ {*}$steps] }
+        }
+        if {$reach eq "" || ![string is integer -strict $reach]} {
+            error "kit '$kitname': rule $name ($id): no grown $what contact layer under $missing in $techfile"
+        }
+        dict set value $name $reach
+        dict set source $name "cifmaxwidth ($id) in the kit's Magic technology file, layer $missing"
+    }
+}
+
+# The templayers of cifoutput style STYLE: a dict name -> list of {operator argument}.
+proc bpk::rules::cif_templayers {file style} {
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    set text [string map [list "\\\n" " " "\t" " "] $text]
+    set section 0
+    set inside 0
+    set layers [dict create]
+    set current ""
+    foreach line [split $text "\n"] {
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $t]
+        if {!$section} {
+            if {$t eq "cifoutput"} { set section 1 }
+            continue
+        }
+        if {$t eq "end"} break
+        if {[lindex $words 0] eq "style"} {
+            if {$inside} break
+            set inside [expr {[lindex $words 1] eq $style}]
+            continue
+        }
+        if {!$inside} continue
+        switch -- [lindex $words 0] {
+            templayer {
+                set current [lindex $words 1]
+                dict set layers $current {}
+            }
+            layer - calma - render - scalefactor - options - gridlimit {
+                set current ""
+            }
+            default {
+                if {$current ne ""} {
+                    dict lappend layers $current [lrange $words 0 1]
+                }
+            }
+        }
+    }
+    if {!$inside} { error "no cifoutput style '$style' in $file" }
+    return $layers
 }
