@@ -228,9 +228,14 @@ proc bpk::rules::load_reach {kitname techfile statements} {
                 if {[lindex $g 0] ne "grow"} continue
                 lindex $g 1
             }]
+            foreach step $steps {
+                if {![string is integer -strict $step]} {
+                    error "kit '$kitname': rule $name ($id): grow step '$step' of layer $arg is not a whole number in $techfile"
+                }
+            }
             if {[llength $steps]} { set reach [tcl::mathop::+ {*}$steps] }
         }
-        if {$reach eq "" || ![string is integer -strict $reach]} {
+        if {$reach eq ""} {
             error "kit '$kitname': rule $name ($id): no grown $what contact layer under $missing in $techfile"
         }
         dict set value $name $reach

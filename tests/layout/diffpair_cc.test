@@ -1,6 +1,4 @@
-# Tests of the common-centroid pair generator (bpk::diffpair_cc), run in Magic by
-# tests/all.tcl: parameter limits, the common-centroid placement, the same wiring for both
-# devices, ports and bytes.
+# bpk::diffpair_cc (runs in Magic)
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set args_ok {-type n -w 1.0 -l 0.5 -nf 8}
@@ -202,6 +200,22 @@ test diffpair-wiring-units "capacitance units are read (0.5p = 500 fF, 2f = 2 fF
     set c [dp_parse_caps "C0 A B 0.5p\nC1 B C 2f\nC2 C D 3e-15\n"]
     lmap k {{A B} {B C} {C D}} {format %.3f [dict get $c $k]}
 } -result {500.000 2.000 3.000}
+
+# ---- latch-up reach: rails above and below and a tap between the rows
+test diffpair-reach-n-inside "-type n -w 27.58 builds" -body {
+    bpk::diffpair_cc dtrial_dp_min -type n -w 27.58 -l 0.15 -nf 8
+    file exists [file join $bpk_test::root build gds dtrial_dp_min.gds]
+} -result 1
+test diffpair-reach-n-past "-type n -w 27.585 is refused, naming -w and LU.2" -body {
+    dp_error -type n -w 27.585 -l 0.15 -nf 8
+} -match glob -result "bpk::diffpair_cc: -w: with fingers of 27.585 um, N-diffusion lies farther than 14.915 um from every p-tap contact (cifmaxwidth (LU.2)*"
+test diffpair-reach-p-inside "-type p -w 27.535 builds" -body {
+    bpk::diffpair_cc dtrial_dp_min -type p -w 27.535 -l 0.15 -nf 8
+    file exists [file join $bpk_test::root build gds dtrial_dp_min.gds]
+} -result 1
+test diffpair-reach-p-past "-type p -w 27.54 is refused, naming -w and LU.3" -body {
+    dp_error -type p -w 27.54 -l 0.15 -nf 8
+} -match glob -result "bpk::diffpair_cc: -w: with fingers of 27.540 um, P-diffusion lies farther than 14.915 um from every n-tap contact (cifmaxwidth (LU.3)*"
 
 bpk_test::ports_match diffpair diffpair_cc
 foreach n {dtrial_dp dtrial_dpl} { bpk_test::cleanup_trials $n }

@@ -1,6 +1,4 @@
-# Tests of the interdigitated mirror generator (bpk::mirror_id), run in Magic by
-# tests/all.tcl: parameter limits, finger counts against the ratio, the row's symmetry,
-# ports and bytes.
+# bpk::mirror_id (runs in Magic)
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 bpk_test::standard mirror bpk::mirror_id mtrial_mi {-type n -w 1.0 -l 1.0 -ratio {1 2}} w 0.42 unit
@@ -107,6 +105,66 @@ foreach cell $mi_cells {
         set got [mi_counts $cell {*}$opts]
         expr {$got eq $want ? "ok" : "want $want got $got"}
     } -result ok
+}
+
+# ---- latch-up reach
+# A row of 66 fingers at l = 0.5 um is too long for the end columns to reach its middle, so
+# the rails above and below must reach the whole finger.
+test mirror-reach-n-inside "-type n -w 27.51 (ratio 4:4, unit 8, l 0.5 um) builds" -body {
+    bpk::mirror_id mtrial_mi_min -type n -w 27.51 -l 0.5 -ratio {4 4} -unit 8
+    file exists [file join $bpk_test::root build gds mtrial_mi_min.gds]
+} -result 1
+test mirror-reach-n-past "-type n -w 27.515 is refused, naming -w and LU.2" -body {
+    mi_error -type n -w 27.515 -l 0.5 -ratio {4 4} -unit 8
+} -match glob -result "bpk::mirror_id: -w: with fingers of 27.515 um and 3 tracks under the row, N-diffusion lies farther than 14.915 um from every p-tap contact (cifmaxwidth (LU.2)*"
+test mirror-reach-p-inside "-type p -w 27.465 builds" -body {
+    bpk::mirror_id mtrial_mi_min -type p -w 27.465 -l 0.5 -ratio {4 4} -unit 8
+    file exists [file join $bpk_test::root build gds mtrial_mi_min.gds]
+} -result 1
+test mirror-reach-p-past "-type p -w 27.47 is refused, naming -w and LU.3" -body {
+    mi_error -type p -w 27.47 -l 0.5 -ratio {4 4} -unit 8
+} -match glob -result "bpk::mirror_id: -w: with fingers of 27.470 um and 3 tracks under the row, P-diffusion lies farther than 14.915 um from every n-tap contact (cifmaxwidth (LU.3)*"
+test mirror-reach-eight-outputs "eight outputs take 10 tracks, so the limit is lower: 24.71 builds, 24.715 fails" -body {
+    bpk::mirror_id mtrial_mi_min -type n -w 24.71 -l 0.15 -ratio {2 2 2 2 2 2 2 2 2} -unit 4
+    list [file exists [file join $bpk_test::root build gds mtrial_mi_min.gds]] \
+        [mi_error -type n -w 24.715 -l 0.15 -ratio {2 2 2 2 2 2 2 2 2} -unit 4]
+} -match glob -result "1 {bpk::mirror_id: -w: with fingers of 24.715 um and 10 tracks under the row, N-diffusion*(LU.2)*}"
+
+# The taps and the n-well of every listed mirror map onto themselves about the row's centre.
+proc mi_mirrored {cell layers} {
+    set row [bpk_test::mag_rects $cell {ndiff pdiff nmos pmos}]
+    set x0 [tcl::mathfunc::min {*}[lmap r $row {lindex $r 0}]]
+    set x1 [tcl::mathfunc::max {*}[lmap r $row {lindex $r 2}]]
+    set rects [lsort [bpk_test::mag_rects $cell $layers]]
+    set images [lsort [lmap r $rects {
+        lassign $r a b c d
+        list [expr {$x0 + $x1 - $c}] $b [expr {$x0 + $x1 - $a}] $d
+    }]]
+    if {![llength $rects]} { return "no $layers" }
+    expr {$rects eq $images ? "same" : "differ"}
+}
+test mirror-mirrored-check "the comparison finds a tap moved 5 nm off the centre" -body {
+    set cell mirror_id_n_w16p0_l0p15_r1x1_u2
+    bpk::cells::build [list $cell]
+    set mag [file join $bpk_test::root build mag $cell.mag]
+    set text [bpk_test::slurp $mag]
+    # a deliberate test skew on a copy: the first p-tap rectangle one unit wider
+    if {![regexp -indices {<< psubdiff >>\nrect -?\d+ -?\d+ (-?\d+)} $text -> at]} {
+        error "no p-tap in $cell"
+    }
+    lassign $at i j
+    set skew [string replace $text $i $j [expr {[string range $text $i $j] + 1}]]
+    set copy [file join $bpk_test::root build mag mtrial_mi_skew.mag]
+    set h [open $copy w]; puts -nonewline $h $skew; close $h
+    set r [mi_mirrored mtrial_mi_skew {psubdiff psubdiffcont}]
+    file delete $copy
+    list [mi_mirrored $cell {psubdiff psubdiffcont}] $r
+} -result {same differ}
+foreach cell $mi_cells {
+    test mirror-taps-mirrored-$cell "$cell: taps and n-well are symmetric about the row's centre" -body {
+        bpk::cells::build [list $cell]
+        mi_mirrored $cell {psubdiff psubdiffcont nsubdiff nsubdiffcont nwell}
+    } -result same
 }
 
 bpk_test::ports_match mirror mirror_id
