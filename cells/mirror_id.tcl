@@ -1,13 +1,13 @@
-# mirror_id (issue 3): three sizes, the path's first.
-# The path's mirror is the transconductor's 1:1:1 (a reference and its two matched output
-# copies; the architecture, part 5.2): NMOS, long L for matching and output resistance, 4 um /
-# 2 um a device (W 1 um x 4 fingers, ABCCBA). mirror_ratio_error is measured on it. Then a
-# small 1:4 NMOS mirror and a large PMOS one with three outputs at 4:1:1:1.
-# Read after cells/primitives.tcl, which defines bpk::cells::add.
+# mirror_id sizes, the path's first
+# The path's mirror is the transconductor's 1:1:1, a reference and its two output copies:
+# NMOS, long L for matching and output resistance, W 1 um x 4 fingers and L 2 um a device
+# (ABCCBA). mirror_ratio_error is measured on it. Then a small 1:4 NMOS mirror and a large
+# PMOS one at 4:1:1:1.
 bpk::cells::add mirror_id_n_w1p0_l2p0_r1x1x1_u4  bpk::mirror_id -type n -w 1.0 -l 2.0  -ratio {1 1 1} -unit 4
 bpk::cells::add mirror_id_n_w0p5_l0p5_r1x4_u2    bpk::mirror_id -type n -w 0.5 -l 0.5  -ratio {1 4}   -unit 2
 bpk::cells::add mirror_id_p_w2p0_l1p0_r4x1x1x1_u2 bpk::mirror_id -type p -w 2.0 -l 1.0 -ratio {4 1 1 1} -unit 2
 dict set bpk::cells::role gm_mirror mirror_id_n_w1p0_l2p0_r1x1x1_u4
+
 # Long fingers: 16 um 1:1 mirrors of both types, then eight 24 um outputs, and a wide
 # PMOS row (66 fingers) too long for its end columns to reach the middle.
 bpk::cells::add mirror_id_n_w16p0_l0p15_r1x1_u2  bpk::mirror_id -type n -w 16.0 -l 0.15 -ratio {1 1} -unit 2

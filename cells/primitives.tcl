@@ -1,6 +1,4 @@
-# The primitive library's cells: three sizes of each generator (the size that the path
-# uses, a smaller and a larger one). Every cell here is listed in signoff/primitives.toml.
-# Read by lib/build_cells.tcl (make cells) and by the tests.
+# The primitive library's cells, also read from cells/*.tcl, each listed in signoff/primitives.toml
 
 namespace eval bpk::cells {
     variable list {}
@@ -42,10 +40,6 @@ bpk::cells::add guardring_ntap_40p0x30p0_r0p5     bpk::guardring -type ntap -w 4
 bpk::cells::add guardring_ntapdnw_3p0x3p0_r0p34   bpk::guardring -type ntap -dnw 1 -w 3.0 -h 3.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_10p0x6p0_r0p34  bpk::guardring -type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_40p0x30p0_r0p5  bpk::guardring -type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5
-
-# ---- diffpair_cc (issue 3): three sizes, the OTA input pair's first
-
-# ---- mirror_id (issue 3): three sizes, the path's first
 
 # ---- capmim_array (issue 4): the path's (four groups of 1 pF), a 2-group small one, a larger one
 

@@ -28,6 +28,7 @@ proc bpk::tgate {cellname args} {
     set pcd_n $pcd
     set pcd_p [dict get [bpk::mos_floorplan_rules p] pcd]
 
+    # row nets
     set strips {}
     set gates_n {}
     set gates_p {}
