@@ -28,7 +28,6 @@ proc bpk::diffpair_cc {cellname args} {
     # floorplan rules
     set rules [bpk::mos_floorplan_rules $type]
     dict with rules {}
-    set track   [expr {$via + $m2s}]   ;# track to track
 
     # row nets
     # Every unit boundary is a source strip. Row 1 reads the same both ways and row 2 is row 1
@@ -58,9 +57,9 @@ proc bpk::diffpair_cc {cellname args} {
     set col_b  [list 0 $via]
     set W [expr {2 * $x0 + $width}]          ;# the half turn: x -> W - x
 
-    # place, bottom to top: B rail, GB and GA, row 1 (gate contacts below), DA DB S DA DB,
-    # row 2 (gate contacts above), GB and GA, B rail; row 1 reaches the first DA DB and S,
-    # row 2 S and the second DA DB, so a stub never crosses another net's track
+    # place, bottom to top: B rail, GB, GA, row 1, DA DB S DA DB, row 2, GB, GA, B rail
+    # Row 1 reaches the lower DA and DB and S, row 2 reaches S and the upper DA and DB, so a
+    # stub never crosses another net's track.
     set y 0
     set rail_lo [list $y [incr y $rail_h]]
     set gb_lo   [list [incr y [expr {$m1s + $m1v}]] [incr y $via]]
