@@ -1,10 +1,10 @@
-# mirror_id (issue 3): three sizes, the path's first.
-# The path's mirror is the transconductor's 1:1:1 (a reference and its two matched output
-# copies; the architecture, part 5.2): NMOS, long L for matching and output resistance, 4 um /
-# 2 um a device (W 1 um x 4 fingers, ABCCBA). mirror_ratio_error is measured on it. Then a
-# small 1:4 NMOS mirror and a large PMOS one with three outputs at 4:1:1:1.
-# Read after cells/primitives.tcl, which defines bpk::cells::add.
-bpk::cells::add mirror_id_n_w1p0_l2p0_r1x1x1_u4  bpk::mirror_id -type n -w 1.0 -l 2.0  -ratio {1 1 1} -unit 4
-bpk::cells::add mirror_id_n_w0p5_l0p5_r1x4_u2    bpk::mirror_id -type n -w 0.5 -l 0.5  -ratio {1 4}   -unit 2
-bpk::cells::add mirror_id_p_w2p0_l1p0_r4x1x1x1_u2 bpk::mirror_id -type p -w 2.0 -l 1.0 -ratio {4 1 1 1} -unit 2
-dict set bpk::cells::role gm_mirror mirror_id_n_w1p0_l2p0_r1x1x1_u4
+# mirror_id sizes: the path's bias mirror first
+# The bias mirror takes the 1 uA IBIAS reference and gives the Gm, OTA A and OTA B a 1 uA
+# branch each, which every block scales in its own mirror. L is 20 um, the longest that the
+# kit's nfet_01v8 models cover. At 2/20 um a device (four fingers of 0.5 um) the reference's
+# diode sits near VCM, so outputs held at 0.9 V see almost the reference's own drain voltage.
+bpk::cells::add mirror_id_n_w0p5_l20p0_r1x1x1x1_u4 bpk::mirror_id -type n -w 0.5 -l 20.0 -ratio {1 1 1 1} -unit 4
+bpk::cells::add mirror_id_n_w1p0_l2p0_r1x1x1_u4    bpk::mirror_id -type n -w 1.0 -l 2.0  -ratio {1 1 1} -unit 4
+bpk::cells::add mirror_id_n_w0p5_l0p5_r1x4_u2      bpk::mirror_id -type n -w 0.5 -l 0.5  -ratio {1 4}   -unit 2
+bpk::cells::add mirror_id_p_w2p0_l1p0_r4x1x1x1_u2  bpk::mirror_id -type p -w 2.0 -l 1.0  -ratio {4 1 1 1} -unit 2
+dict set bpk::cells::role bias_mirror mirror_id_n_w0p5_l20p0_r1x1x1x1_u4

@@ -1,10 +1,7 @@
-# The primitive library's cells: three sizes of each generator (the size that the path
-# uses, a smaller and a larger one). Every cell here is listed in signoff/primitives.toml.
-# Read by lib/build_cells.tcl (make cells) and by the tests.
+# Cell list of the primitive library, and the size of each role in the path
 
 namespace eval bpk::cells {
     variable list {}
-    # the size of each role in the path
     variable role [dict create]
 }
 
@@ -24,13 +21,14 @@ proc bpk::cells::build {{only {}}} {
     }
 }
 
-# ---- tgate: the smallest (minimum widths), the chopper's switch (tgate_ron is measured on
-#      it: 1/2 um reads about 141 kOhm at ss 0 C 1.62 V where 0.5/1 um reads 439 kOhm, since
-#      narrow devices lose threshold margin), and the dump and reset switch
+# tgate: minimum widths, the former chopper size, the chopper's, the dump and reset switch
+# The chopper moved from 1/2 um to 1.5/3 um because the smaller switch reads just over 200 kOhm
+# near 0.85 V at ss, 0 C, 1.62 V (doc/library.md).
 bpk::cells::add tgate_n0p42_p0p84_l0p15    bpk::tgate -wn 0.42 -wp 0.84 -l 0.15
 bpk::cells::add tgate_n1p0_p2p0_l0p15      bpk::tgate -wn 1.0 -wp 2.0 -l 0.15
+bpk::cells::add tgate_n1p5_p3p0_l0p15      bpk::tgate -wn 1.5 -wp 3.0 -l 0.15
 bpk::cells::add tgate_n2p0_p4p0_l0p15_nf2  bpk::tgate -wn 2.0 -wp 4.0 -l 0.15 -nf 2
-dict set bpk::cells::role chopper tgate_n1p0_p2p0_l0p15
+dict set bpk::cells::role chopper tgate_n1p5_p3p0_l0p15
 
 # ---- guardring: p-tap, n-tap in n-well, n-tap over deep n-well; small, medium, the path's
 bpk::cells::add guardring_ptap_2p0x2p0_r0p29      bpk::guardring -type ptap -w 2.0 -h 2.0 -width 0.29
@@ -42,11 +40,3 @@ bpk::cells::add guardring_ntap_40p0x30p0_r0p5     bpk::guardring -type ntap -w 4
 bpk::cells::add guardring_ntapdnw_3p0x3p0_r0p34   bpk::guardring -type ntap -dnw 1 -w 3.0 -h 3.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_10p0x6p0_r0p34  bpk::guardring -type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_40p0x30p0_r0p5  bpk::guardring -type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5
-
-# ---- diffpair_cc (issue 3): three sizes, the OTA input pair's first
-
-# ---- mirror_id (issue 3): three sizes, the path's first
-
-# ---- capmim_array (issue 4): the path's (four groups of 1 pF), a 2-group small one, a larger one
-
-# ---- shield_route and its crosstalk fixture shield_xtalk_* (issue 5)
