@@ -1,16 +1,4 @@
-# The mirror_ratio_error figure against a second simulation (tclsh; runs Magic and ngspice).
-#
-# The bench (xschem/tb_mirror.sch, netlisted to build/benches/tb_mirror.spice) is run at one
-# of the row's points, tt 85 C 1.8 V, on the path's mirror as Magic extracts it from the GDS
-# (as signoff does), and a second deck written apart (tests/cases/mirror_ratio_second.sp:
-# every device diode-connected through its own ammeter, no follower) is run on the
-# schematic netlist, no layout. Unskewed, both read close to zero, so they must agree within
-# 0.01 percentage points and on the reference current. To catch a factor of 2 or a lost
-# scale in the figure, a copy of the netlist has one output made 5 fingers where 4 are
-# drawn (a deliberate test skew, never in the product): the hand figure is 5/4 - 1 = 25 %,
-# exactly (identical fingers in parallel at one drain voltage), and bench and second deck
-# must both read 25 % within 2 %. The skew is planted on each output in turn, because the
-# bench picks the worst output.
+# Mirror ratio error and mismatch against a second simulation and Pelgrom (tclsh; Magic, ngspice)
 package require tcltest 2
 namespace import -force ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -21,16 +9,15 @@ file mkdir $workdir
 proc slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
 proc spit {f text} { set h [open $f w]; puts $h $text; close $h }
 
-# The path's mirror, read from its cell list (mirror_ratio_error is measured on that size).
-proc path_cell {} {
+proc bias_cell {} {
     set text [slurp [file join $::root cells mirror_id.tcl]]
-    if {![regexp {dict set bpk::cells::role gm_mirror (\S+)} $text -> cell]} {
-        error "cells/mirror_id.tcl names no gm_mirror cell"
+    if {![regexp {dict set bpk::cells::role bias_mirror (\S+)} $text -> cell]} {
+        error "cells/mirror_id.tcl names no bias_mirror cell"
     }
     return $cell
 }
 
-# The bench deck body, from the netlisted bench (comment and .end lines dropped).
+# bench deck without its comment and .end lines
 proc bench_body {} {
     set f [file join $::root build benches tb_mirror.spice]
     if {![file exists $f]} { error "no netlisted bench $f (make benches)" }
@@ -45,16 +32,15 @@ proc bench_body {} {
     return [join $out \n]
 }
 
-# The kit's tt section (.lib tt ... .endl in the combined library) as plain .param and
-# .include lines with whole paths: the same models, read twenty times faster by ngspice
-# than through .lib (0.4 s against 8 s a run here).
-proc tt_models {} {
+# A section of the kit's combined library (tt, tt_mm) as plain .param and .include lines.
+# ngspice reads these twenty times faster than the same models through .lib.
+proc kit_models {section} {
     set dir [file dirname $::lib]
     set out {}
     set inside 0
     foreach line [split [slurp $::lib] \n] {
         set t [string trim $line]
-        if {[regexp -nocase {^\.lib\s+tt$} $t]} { set inside 1; continue }
+        if {[regexp -nocase "^\\.lib\\s+$section\$" $t]} { set inside 1; continue }
         if {!$inside} continue
         if {[regexp -nocase {^\.endl} $t]} { return [join $out \n] }
         if {[regexp -nocase {^\.include\s+(\S+)} $t -> f]} {
@@ -63,25 +49,25 @@ proc tt_models {} {
             lappend out $t
         }
     }
-    error "no section tt in $::lib"
+    error "no section $section in $::lib"
 }
 
-proc header {netlist} {
-    return "* mirror_ratio check\n[tt_models]\n.temp 85\n.param vdd=1.8\n.option num_threads=1\n.include $netlist"
+proc header {netlist {section tt} {temp 85} {seed 1}} {
+    return "* mirror ratio check\n[kit_models $section]\n.option seed=$seed\n.temp $temp\n.param vdd=1.8\n.option num_threads=1\n.include $netlist"
 }
 
 proc run_ngspice {name deck} {
     set sp [file join $::workdir $name.sp]
     spit $sp $deck
+    # ngspice returns non-zero on some warnings, so it is judged by what it printed
     if {[catch {exec ngspice -b $sp 2>@1} out]} {
-        # ngspice returns non-zero on some warnings: judge by what it printed
         if {![regexp {=} $out]} { error "ngspice failed on $sp: $out" }
     }
     spit [file join $::workdir $name.log] $out
     return $out
 }
 
-# NAME = number lines of an ngspice output; fails naming what is missing or garbled.
+# NAME = number lines of an ngspice output
 proc figures {out names} {
     set r {}
     foreach n $names {
@@ -92,77 +78,175 @@ proc figures {out names} {
     return $r
 }
 
-# The path's mirror as Magic extracts it from the GDS, as a subcircuit with its ports.
+proc ports_of {cell} {
+    set text [slurp [file join $::root build views spice $cell.spice]]
+    if {![regexp -line "^\\.subckt $cell (.*)$" $text -> ports]} { error "no subcircuit $cell in its netlist" }
+    return $ports
+}
+
+# the cell as Magic extracts it from the GDS, as signoff does
 proc extracted {cell} {
     set gds [file join $::root build gds $cell.gds]
     if {![file exists $gds]} { error "no layout $gds (make cells)" }
-    set script [file join $::workdir extract.tcl]
     set out [file join $::workdir $cell.ext.spice]
     file delete $out
+    set script [file join $::workdir extract.tcl]
     spit $script "cd [list $::workdir]\ngds read [list $gds]\nload $cell\nselect top cell\nextract all\next2spice subcircuit top on\next2spice cthresh 0\next2spice -o [list $out]\nquit -noprompt"
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > [file join $::workdir extract.log] 2>@1}
-    if {![file exists $out] || ![regexp -line "^\\.subckt $cell D0 D1 D2 G S B" [slurp $out]]} {
-        error "Magic wrote no subcircuit of $cell with ports D0 D1 D2 G S B"
+    set ports [ports_of $cell]
+    if {![file exists $out] || ![regexp -line "^\\.subckt $cell $ports\\s*$" [slurp $out]]} {
+        error "Magic wrote no subcircuit of $cell with ports $ports"
     }
     return $out
 }
 
-# The schematic netlist, with output DEV's finger count changed to M (a test skew), in
-# build/tests. DEV "" leaves it as built.
+# The schematic netlist, with output DEV's finger count set to M: a deliberate test skew
+# applied to a copy in build/tests, never to the cell.
 proc schematic {cell {dev ""} {m ""}} {
     set text [slurp [file join $::root build views spice $cell.spice]]
     if {$dev ne ""} {
         set n [regsub -line "^(XM$dev .* m=)\\d+$" $text "\\1$m" text]
         if {$n != 1} { error "no device XM$dev in $cell's netlist" }
     }
-    set f [file join $::workdir $cell.[expr {$dev eq "" ? "sch" : "skew_$dev"}].spice]
+    set f [file join $::workdir $cell.[expr {$dev eq "" ? "sch" : "skew_$dev$m"}].spice]
     spit $f $text
     return $f
 }
 
-proc fingers_of {netlist} {
-    set m {}
-    foreach d {D0 D1 D2} {
-        if {![regexp -line "^XM$d .* m=(\\d+)$" [slurp $netlist] -> n]} { error "no XM$d in $netlist" }
-        lappend m $n
-    }
-    return $m
+proc bench_on {name netlist {section tt} {temp 85} {seed 1}} {
+    figures [run_ngspice $name "[header $netlist $section $temp $seed]\n[bench_body]\n.end"] \
+        {ratio_error_pct output1_error_pct iin_ua vgs_ref}
 }
 
-proc bench_on {name netlist} {
-    figures [run_ngspice $name "[header $netlist]\n[bench_body]\n.end"] {ratio_error_pct iin_ua iout1_ua iout2_ua}
-}
-
+# second deck: signed error of D1 D2 D3 and the reference's gate voltage
 proc second_on {name netlist} {
-    lassign [fingers_of $netlist] m0 m1 m2
-    set itot [expr {1e-6 * ($m0 + $m1 + $m2) / double($m0)}]
-    set deck [string map [list {{CELL}} [path_cell] {{ITOT}} $itot {{R1}} 1 {{R2}} 1] \
-        [slurp [file join $::root tests cases mirror_ratio_second.sp]]]
-    figures [run_ngspice $name "[header $netlist]\n$deck\n.end"] {second_error_pct second_iref_ua}
+    set deck [string map [list {{CELL}} [bias_cell]] [slurp [file join $::root tests cases mirror_ratio_second.sp]]]
+    figures [run_ngspice $name "[header $netlist]\n$deck\n.end"] {second_e1_pct second_e2_pct second_e3_pct second_vgs}
 }
 
-test mirror-ratio-second "unskewed: the bench on the extracted mirror and the second deck on the schematic agree" -body {
-    set cell [path_cell]
-    lassign [bench_on bench_extracted [extracted $cell]] err iin i1 i2
-    lassign [second_on second_schematic [schematic $cell]] err2 iref2
-    puts "mirror_ratio_error at tt 85 C 1.8 V: bench on the extraction $err %, second deck on the schematic $err2 % (Iin $iin uA, Iref $iref2 uA)"
-    list [expr {abs($err - $err2) <= 0.01}] [expr {abs($iin - 1.0) < 1e-3 && abs($iref2 - 1.0) < 0.01}] \
-         [expr {abs($i1 - $iin) / $iin < 0.01 && abs($i2 - $iin) / $iin < 0.01}]
-} -result {1 1 1}
-
-foreach dev {D1 D2} {
-    test mirror-ratio-skew-$dev "one output skewed to 5/4 ($dev): bench and second deck read the hand figure 25 %" -body {
-        set cell [path_cell]
-        set net [schematic $cell $dev 5]
-        set err [lindex [bench_on bench_skew_$dev $net] 0]
-        set err2 [lindex [second_on second_skew_$dev $net] 0]
-        puts "skew on $dev: bench $err %, second deck $err2 %, hand 25 %"
-        list [expr {abs($err - 25.0) <= 0.5}] [expr {abs($err2 - 25.0) <= 0.5}]
-    } -result {1 1}
+proc worst_abs {values} {
+    set w 0.0
+    foreach v $values { if {abs($v) > $w} { set w [expr {abs($v)}] } }
+    return $w
 }
 
-test mirror-ratio-missing-symbol "a bench netlisted without its cell's symbol fails the check" -body {
+# Outputs at 0.9 V and the reference at its diode voltage: both at tt, 85 C, 1.8 V.
+test mirror-ratio-second "the bench on the extraction and the gate-sweep deck on the schematic agree" -body {
+    set cell [bias_cell]
+    lassign [bench_on bench_extracted [extracted $cell]] err out1 iin vgs
+    set second [second_on second_schematic [schematic $cell]]
+    lassign $second e1 e2 e3 vgs2
+    puts "mirror_ratio_error at tt 85 C 1.8 V: bench on the extraction $err % (output 1 $out1 %, Vgs $vgs V), second deck on the schematic [worst_abs [lrange $second 0 2]] % (output 1 $e1 %, Vgs $vgs2 V)"
+    list [expr {abs($err - [worst_abs [lrange $second 0 2]]) <= 0.01}] [expr {abs($out1 - $e1) <= 0.01}] \
+         [expr {abs($vgs - $vgs2) < 1e-3}] [expr {abs($iin - 1.0) < 1e-3}] [expr {$err > 0.001}]
+} -result {1 1 1 1 1}
+
+# One output made 6 or 2 fingers where 4 are drawn: it carries exactly 3/2 or 1/2 of its
+# own unskewed current, so its error is 1.5 (1 + e) - 1 or 0.5 (1 + e) - 1 of the unskewed e.
+foreach {dev m index} {D1 6 0 D3 6 2 D2 2 1} {
+    test mirror-ratio-skew-$dev-$m "$dev at $m fingers of 4: bench and second deck read the hand figure" -body {
+        set cell [bias_cell]
+        set plain [second_on second_plain [schematic $cell]]
+        set e [lindex $plain $index]
+        set hand [expr {($m / 4.0) * (1 + $e / 100.0) * 100 - 100}]
+        set net [schematic $cell $dev $m]
+        lassign [bench_on bench_skew_$dev$m $net] err out1
+        set second [second_on second_skew_$dev$m $net]
+        puts "$dev at $m fingers: bench $err % (output 1 $out1 %), second deck [lindex $second $index] %, hand [format %.4f $hand] %"
+        set out1_hand [expr {$dev eq "D1" ? $hand : [lindex $plain 0]}]
+        list [expr {abs($err - abs($hand)) <= 0.01}] [expr {abs([lindex $second $index] - $hand) <= 0.01}] \
+             [expr {abs($out1 - $out1_hand) <= 0.01}]
+    } -result {1 1 1}
+}
+
+# Pelgrom figure from the kit's matching constant and its geometry factor on delvto. The
+# kit divides the constant by sqrt(l w mult) of each instance, and the extraction holds one
+# instance a finger, so a device of n fingers has sigma(Vth) of one finger over sqrt(n).
+proc kit_matching {global_text fet_text} {
+    if {![regexp -line {^\+\s*sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*(\S+)} $global_text -> avt]
+        || ![string is double -strict $avt]} {
+        error "no matching constant sw_mm_vth0_sky130_fd_pr__nfet_01v8 in the kit's models"
+    }
+    set start [string first ".subckt  sky130_fd_pr__nfet_01v8  d g s b" $fet_text]
+    if {$start < 0} { error "no subcircuit sky130_fd_pr__nfet_01v8 in the kit's models" }
+    set body [string range $fet_text $start [string first ".ends" $fet_text $start]]
+    if {![regexp {sw_mm_vth0_sky130_fd_pr__nfet_01v8\*mismatch_factor\*MC_MM_SWITCH\*AGAUSS\(0,1\.0,1\)/sqrt\(l\*w\*mult\)} $body]} {
+        error "the kit's nfet_01v8 mismatch term is not the form A/sqrt(l w mult)"
+    }
+    if {![regexp -line {^\+\s*delvto\s*=\s*\{swx_vth\*([-+*/().0-9lw]+)\}\s*$} $body -> factor]} {
+        error "no delvto geometry factor in the kit's nfet_01v8"
+    }
+    return [list $avt $factor]
+}
+
+proc pelgrom_pct {cell gm_over_id} {
+    set dir [file join [file dirname $::lib] continuous]
+    lassign [kit_matching [slurp [file join $dir models_global.spice]] [slurp [file join $dir models_fet.spice]]] avt factor
+    set net [slurp [file join $::root build views spice $cell.spice]]
+    if {![regexp -line {^XMD0 .* L=(\S+) W=(\S+) nf=1 m=(\d+)$} $net -> l w n]} { error "no reference device XMD0 in $cell" }
+    set geometry [expr [regsub -all {\ml\M} [regsub -all {\mw\M} $factor "double($w)"] "double($l)"]]
+    set finger [expr {$avt * $geometry / sqrt($l * $w)}]
+    return [expr {100 * $gm_over_id * sqrt(2.0) * $finger / sqrt($n)}]
+}
+
+# gm/Id of the reference at tt, 27 C, 1.8 V on the schematic
+proc reference_gm_over_id {cell} {
+    set deck "[header [schematic $cell] tt 27]\n[bench_body]\n.control\nop\nlet gm_over_id = @m.xdut.xmd0.msky130_fd_pr__nfet_01v8\[gm\] / @m.xdut.xmd0.msky130_fd_pr__nfet_01v8\[id\]\nprint gm_over_id\n.endc\n.end"
+    lindex [figures [run_ngspice gm_over_id $deck] {gm_over_id}] 0
+}
+
+proc sigma {values} {
+    set n [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set q 0.0
+    foreach v $values { set q [expr {$q + ($v - $mean) ** 2}] }
+    return [list $mean [expr {sqrt($q / ($n - 1))}]]
+}
+
+# 40 samples give sigma within about 11 %, so 0.7 to 1.4 holds a sound figure and fails a factor of 2
+proc agrees_with_pelgrom {simulated pelgrom} {
+    set ratio [expr {$simulated / $pelgrom}]
+    expr {$ratio > 0.7 && $ratio < 1.4}
+}
+
+set mismatch_samples {}
+proc mismatch_samples {} {
+    if {[llength $::mismatch_samples]} { return $::mismatch_samples }
+    set net [extracted [bias_cell]]
+    for {set seed 1} {$seed <= 40} {incr seed} {
+        lappend ::mismatch_samples [lindex [bench_on mc_$seed $net tt_mm 27 $seed] 1]
+    }
+    return $::mismatch_samples
+}
+
+test mirror-mismatch-pelgrom "sigma of output 1 over 40 samples at tt agrees with Pelgrom" -body {
+    set cell [bias_cell]
+    lassign [sigma [mismatch_samples]] mean simulated
+    set gm [reference_gm_over_id $cell]
+    set pelgrom [pelgrom_pct $cell $gm]
+    puts "mirror_ratio_mismatch at tt: mean [format %.3f $mean] %, sigma [format %.3f $simulated] % (3 sigma [format %.2f [expr {3 * $simulated}]] %), Pelgrom [format %.3f $pelgrom] % at gm/Id [format %.2f $gm] /V"
+    agrees_with_pelgrom $simulated $pelgrom
+} -result 1
+
+test mirror-mismatch-factor-two "sigma planted at twice and half its value fails the Pelgrom comparison" -body {
+    set cell [bias_cell]
+    set pelgrom [pelgrom_pct $cell [reference_gm_over_id $cell]]
+    set r {}
+    foreach factor {2.0 0.5} {
+        set planted [lmap v [mismatch_samples] {expr {$v * $factor}}]
+        lappend r [agrees_with_pelgrom [lindex [sigma $planted] 1] $pelgrom]
+    }
+    set r
+} -result {0 0}
+
+test mirror-mismatch-kit-garbled "kit models without the matching constant or its form fail" -body {
+    set fet ".subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1\n+ swx_vth = {x}\n.ends"
+    list [catch {kit_matching "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5e-3" $fet} m1] $m1 \
+         [catch {kit_matching "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03" $fet} m2] $m2
+} -result {1 {no matching constant sw_mm_vth0_sky130_fd_pr__nfet_01v8 in the kit's models} 1 {the kit's nfet_01v8 mismatch term is not the form A/sqrt(l w mult)}}
+
+test mirror-ratio-missing-symbol "a bench netlisted without its cell's symbol fails" -body {
     set f [file join $root build benches tb_mirror.spice]
     file rename -force $f $f.away
     spit $f "** sch_path: x\n*  xdut -  somecell  IS MISSING !!!!\n.end"
@@ -171,7 +255,7 @@ test mirror-ratio-missing-symbol "a bench netlisted without its cell's symbol fa
     list $r [string match "*lacks its cell*make update-views*" $msg]
 } -result {1 1}
 
-test mirror-ratio-missing-bench "a missing bench netlist fails the check (never a pass)" -body {
+test mirror-ratio-missing-bench "a missing bench netlist fails" -body {
     set f [file join $root build benches tb_mirror.spice]
     file rename -force $f $f.away
     set r [catch {bench_body} msg]
@@ -185,8 +269,7 @@ test mirror-ratio-garbled-output "an output without the figure, or with a garble
 } -result {1 {ngspice printed no ratio_error_pct} 1 {ratio_error_pct = 'nan(x)' is not a number}}
 
 test mirror-ratio-missing-device "a skew on a device the netlist lacks fails" -body {
-    set r [catch {schematic [path_cell] D7 5} msg]
-    list $r $msg
+    list [catch {schematic [bias_cell] D7 5} msg] $msg
 } -match glob -result {1 {no device XMD7*}}
 
 cleanupTests

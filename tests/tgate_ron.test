@@ -1,14 +1,4 @@
-# The tgate_ron figure against a hand calculation (tclsh; runs ngspice).
-#
-# The bench (xschem/tb_tgate_ron.sch) is run at tt, 27 C, 1.8 V on the chopper switch's
-# netlist (DC: the extracted wiring capacitance does not change it). The hand figure comes
-# from the kit's model parameters at the same bias: for each device
-#   g = beta * 2 n UT * ln(1 + exp((VGS - Vth) / (2 n UT))),  beta = u0 * Cox * W / L
-# which is 1/(u0 Cox W/L (VGS - Vth)) of the square law well above threshold and stays
-# finite at threshold, where both devices of a switch at VDD/2 sit (Vth with body effect is
-# about VDD/2 at tt). Ron = 1 / (g_n + g_p). u0 and toxe are the model card's (showmod),
-# Vth and VGS the model's own at the operating point; n = 1.3 is assumed. Agreement within
-# a factor of 2 is asked (a wrong current unit or a swapped sense is caught).
+# tgate_ron against the switch's operating-point conductance (tclsh; runs ngspice)
 package require tcltest 2
 namespace import -force ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,8 +7,8 @@ set workdir [file join $root build tests tgate_ron]
 file mkdir $workdir
 
 proc slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
+proc spit {f text} { set h [open $f w]; puts $h $text; close $h }
 
-# The chopper's cell, read from the cell list (tgate_ron is measured on that size).
 proc chopper_cell {} {
     set text [slurp [file join $::root cells primitives.tcl]]
     if {![regexp {dict set bpk::cells::role chopper (\S+)} $text -> cell]} {
@@ -27,10 +17,13 @@ proc chopper_cell {} {
     return $cell
 }
 
-# The bench deck body, from the netlisted bench (comment and .end lines dropped).
+# bench deck without its comment and .end lines
 proc bench_body {} {
     set f [file join $::root build benches tb_tgate_ron.spice]
     if {![file exists $f]} { error "no netlisted bench $f (make benches)" }
+    if {[regexp -line {^\*.*IS MISSING} [slurp $f] line]} {
+        error "the netlisted bench lacks its cell ($line): its symbol is not in views/xschem (make update-views)"
+    }
     set out {}
     foreach line [split [slurp $f] \n] {
         if {[string match {\*\**} $line] || [string match -nocase .end $line]} continue
@@ -39,109 +32,137 @@ proc bench_body {} {
     return [join $out \n]
 }
 
+# The kit's tt section as plain .param and .include lines, which ngspice reads twenty times
+# faster than the same models through .lib.
+proc tt_models {} {
+    set dir [file dirname $::lib]
+    set out {}
+    set inside 0
+    foreach line [split [slurp $::lib] \n] {
+        set t [string trim $line]
+        if {[regexp -nocase {^\.lib\s+tt$} $t]} { set inside 1; continue }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.endl} $t]} { return [join $out \n] }
+        if {[regexp -nocase {^\.include\s+(\S+)} $t -> f]} {
+            lappend out ".include [file join $dir $f]"
+        } elseif {[regexp -nocase {^\.param} $t]} {
+            lappend out $t
+        }
+    }
+    error "no section tt in $::lib"
+}
+
+proc header {cell {vdd 1.8}} {
+    return "* tgate_ron check\n[tt_models]\n.temp 27\n.param vdd=$vdd\n.option num_threads=1\n.include [file join $::root views spice $cell.spice]"
+}
+
 proc run_ngspice {name deck} {
     set sp [file join $::workdir $name.sp]
-    set h [open $sp w]; puts $h $deck; close $h
+    spit $sp $deck
+    # ngspice returns non-zero on some warnings, so it is judged by what it printed
     if {[catch {exec ngspice -b $sp 2>@1} out]} {
-        # ngspice returns non-zero on some warnings: judge by what it printed
         if {![regexp {=} $out]} { error "ngspice failed on $sp: $out" }
     }
+    spit [file join $::workdir $name.log] $out
     return $out
 }
 
-proc header {} {
+# NAME = number lines of an ngspice output
+proc figures {out names} {
+    set r {}
+    foreach n $names {
+        if {![regexp -line "^$n\\s*=\\s*(\\S+)\\s*$" $out -> v]} { error "ngspice printed no $n" }
+        if {![string is double -strict $v]} { error "$n = '$v' is not a number" }
+        lappend r $v
+    }
+    return $r
+}
+
+# ron_kohm and ron_worst_vin of the bench at tt, 27 C
+proc bench_ron {{name bench} {body ""} {cell ""} {vdd 1.8}} {
+    if {$body eq ""} { set body [bench_body] }
+    if {$cell eq ""} { set cell [chopper_cell] }
+    figures [run_ngspice $name "[header $cell $vdd]\n$body\n.end"] {ron_kohm ron_worst_vin}
+}
+
+# Second simulation: 1 / (gds_n + gds_p) from the operating point with A and B both at VIN
+# (Vds = 0), read from ngspice's device table, in kOhm.
+proc op_ron {vin {vdd 1.8}} {
     set cell [chopper_cell]
-    return "* tgate_ron check\n.lib $::lib tt\n.temp 27\n.param vdd=1.8\n.option num_threads=1\n.include [file join $::root views spice $cell.spice]"
-}
-
-# ron_kohm printed by the bench at tt, 27 C, 1.8 V
-proc bench_ron {} {
-    set out [run_ngspice bench "[header]\n[bench_body]\n.end"]
-    if {![regexp -line {^ron_kohm\s*=\s*(\S+)} $out -> v]} { error "the bench printed no ron_kohm:\n$out" }
-    return $v
-}
-
-# Columns of a 'show'/'showmod' table: returns dict param -> list of values, and the
-# header's names under key _names.
-proc table_of {out headword} {
+    set deck "[header $cell $vdd]\nxdut A B VDD 0 VDD 0 $cell\nVdd VDD 0 {vdd}\nVin A 0 $vin\nVab B A 0\n.control\nop\nshow all\n.endc\n.end"
+    set out [run_ngspice op_$vin $deck]
     set names {}
-    set t [dict create]
+    set gds {}
     foreach line [split $out \n] {
         set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] < 2} continue
-        if {[lindex $w 0] eq $headword} {
-            # only the block of the switch's own devices (ngspice prints one a device kind)
-            set names {}
-            if {[string match *xdut* $w]} { set names [lrange $w 1 end]; dict set t _names $names }
-            continue
-        }
-        if {[llength $names] && [llength $w] == [llength $names] + 1} {
-            dict set t [lindex $w 0] [lrange $w 1 end]
+        if {[lindex $w 0] eq "device"} { set names [lrange $w 1 end] }
+        if {[lindex $w 0] eq "gds" && [llength $w] == [llength $names] + 1} {
+            foreach n $names v [lrange $w 1 end] {
+                if {[string match *xdut.xm* $n]} { lappend gds $v }
+            }
         }
     }
-    return $t
+    if {[llength $gds] != 2} { error "ngspice's device table gave [llength $gds] gds values of the switch, not 2" }
+    return [expr {1e-3 / ([lindex $gds 0] + [lindex $gds 1])}]
 }
 
-proc hand_ron {} {
+proc agrees {bench second} {
+    expr {abs($bench / $second - 1) <= 0.03}
+}
+
+test tgate-ron-second "the bench's worst Ron agrees with the operating-point conductance there within 3 %" -body {
+    lassign [bench_ron] ron vin
+    set second [op_ron $vin]
+    puts "tgate_ron at tt, 27 C, 1.8 V: bench $ron kOhm at $vin V, operating point [format %.4f $second] kOhm"
+    list [agrees $ron $second] [expr {$vin >= 0.8 && $vin <= 1.0}]
+} -result {1 1}
+
+# Deliberate test bugs on copies of the bench: the voltage across the switch doubled, and the
+# mean of the two currents taken as their sum.
+test tgate-ron-planted-factor-two "a copy reading twice or half the resistance fails the comparison" -body {
     set body [bench_body]
-    set deck "[header]\n$body\n.control\nop\nshow all\nshowmod all\n.endc\n.end"
-    # the bench's own .control block runs first; the second one prints the tables
-    set out [run_ngspice hand $deck]
-    set inst [table_of $out device]
-    set mods [table_of $out model]
-    if {![dict exists $inst vth] || ![dict exists $mods u0] || ![dict exists $mods toxe]} {
-        error "ngspice printed no vth/u0/toxe tables"
+    set r {}
+    foreach {what from to} {
+        twice {let ron = 2e-3 / iab} {let ron = 4e-3 / iab}
+        half  {(i(vpos) + i(vneg)) / 2} {(i(vpos) + i(vneg))}
+    } {
+        if {[string first $from $body] < 0} { error "the bench holds no '$from'" }
+        lassign [bench_ron planted_$what [string map [list $from $to] $body]] ron vin
+        lappend r [agrees $ron [op_ron $vin]]
     }
-    # the cell's netlist gives W and L of each device
-    set net [slurp [file join $::root views spice [chopper_cell].spice]]
-    set UT [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
-    set n 1.3
-    set eox [expr {3.9 * 8.854e-12}]
-    set g 0.0
-    set used 0
-    foreach type {n p} pat {nshort pshort} dev {MN MP} {
-        if {![regexp -line "^X$dev \\S+ \\S+ \\S+ \\S+ \\S+ L=(\\S+) W=(\\S+) nf=1 m=(\\d+)" $net -> L W m]} {
-            error "no device $dev in the chopper's netlist"
-        }
-        set mi [lsearch -glob [dict get $mods _names] *$pat*]
-        set di [lsearch -glob [dict get $inst _names] *x[string tolower $dev].*]
-        if {$mi < 0 || $di < 0} { error "no $type device in ngspice's tables" }
-        set u0 [lindex [dict get $mods u0] $mi]
-        set tox [lindex [dict get $mods toxe] $mi]
-        set vth [expr {abs([lindex [dict get $inst vth] $di])}]
-        set vgs [expr {abs([lindex [dict get $inst vgs] $di])}]
-        set beta [expr {$u0 * $eox / $tox * $W / $L * $m}]
-        set x [expr {($vgs - $vth) / (2 * $n * $UT)}]
-        set g [expr {$g + $beta * 2 * $n * $UT * log(1 + exp($x))}]
-        incr used
-    }
-    return [expr {1.0 / $g / 1e3}]
-}
+    set r
+} -result {0 0}
 
-test tgate-ron-hand "tgate_ron at tt, 27 C, 1.8 V agrees with the hand figure within a factor of 2" -body {
-    set sim [bench_ron]
-    set hand [hand_ron]
-    set ratio [expr {$sim / $hand}]
-    puts "tgate_ron: bench [format %.2f $sim] kOhm, hand [format %.2f $hand] kOhm, ratio [format %.3f $ratio]"
-    expr {$ratio > 0.5 && $ratio < 2.0}
-} -result 1
+# At 1.98 V the worst input is the top of the range. A copy sweeping downward sees the same
+# values in the other order, solved from the other side, so they agree to the solver's tolerance.
+test tgate-ron-worst-either-order "the worst point does not depend on the sweep's direction" -body {
+    set body [bench_body]
+    if {[string first {dc Vin 0.8 1.0 1m} $body] < 0} { error "the bench sweeps no 'dc Vin 0.8 1.0 1m'" }
+    set up [bench_ron up_198 $body "" 1.98]
+    set down [bench_ron down_198 [string map {{dc Vin 0.8 1.0 1m} {dc Vin 1.0 0.8 -1m}} $body] "" 1.98]
+    set mid [bench_ron mid_180 $body]
+    puts "worst at 1.98 V: upward $up, downward $down; at 1.8 V: $mid"
+    list [expr {abs([lindex $up 0] / [lindex $down 0] - 1) < 1e-3}] [expr {[lindex $up 1] == [lindex $down 1]}] \
+         [expr {abs([lindex $up 1] - 1.0) < 1e-6}] [expr {[lindex $mid 1] < 0.99}]
+} -result {1 1 1 1}
 
-test tgate-ron-sense "the bench reads higher on the smallest switch than on the chopper's (sense of the figure)" -body {
-    # the same bench on the minimum-width switch: narrower devices must read higher
+test tgate-ron-sense "the bench reads higher on the smallest switch than on the chopper's" -body {
     set small tgate_n0p42_p0p84_l0p15
     set body [string map [list [chopper_cell] $small] [bench_body]]
-    set deck "* small\n.lib $::lib tt\n.temp 27\n.param vdd=1.8\n.include [file join $::root views spice $small.spice]\n$body\n.end"
-    set out [run_ngspice small $deck]
-    regexp -line {^ron_kohm\s*=\s*(\S+)} $out -> vs
-    expr {$vs > [bench_ron]}
+    expr {[lindex [bench_ron small $body $small] 0] > [lindex [bench_ron] 0]}
 } -result 1
 
-test tgate-ron-missing-bench "a missing bench netlist fails the check (never a pass)" -body {
+test tgate-ron-missing-bench "a missing bench netlist fails the check" -body {
     set f [file join $root build benches tb_tgate_ron.spice]
     file rename -force $f $f.away
     set r [catch {bench_ron} msg]
     file rename -force $f.away $f
     list $r [string match "*no netlisted bench*" $msg]
 } -result {1 1}
+
+test tgate-ron-garbled-output "an output without a figure, or with a garbled one, fails" -body {
+    list [catch {figures "ron_kohm = 12\n" {ron_kohm ron_worst_vin}} m1] $m1 \
+         [catch {figures "ron_kohm = 1.2.3\n" {ron_kohm}} m2] $m2
+} -result {1 {ngspice printed no ron_worst_vin} 1 {ron_kohm = '1.2.3' is not a number}}
 
 cleanupTests

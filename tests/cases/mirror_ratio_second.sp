@@ -1,22 +1,26 @@
-* Second simulation of the mirror ratio error (tests/mirror_ratio.test), written apart from
-* the bench xschem/tb_mirror.sch and by another method: every device of the mirror is
-* diode-connected, each through its own ammeter from the common node G, so all drains sit at
-* V(G) with no follower; one ideal source feeds ITOT = 1 uA x (sum of fingers) / (the
-* reference's fingers), so the reference carries 1 uA as in the bench. The test fills in
-* CELL, the .lib line, temperature, the netlist and ITOT.
-* Prints second_error_pct = worst over the outputs of |Iout / (ratio * Iref) - 1| * 100.
-xdut D0 D1 D2 G 0 0 {CELL}
-Itot 0 G {ITOT}
-Vm0 G D0 0
-Vm1 G D1 0
-Vm2 G D2 0
+* mirror ratio error by a gate sweep, second method
+* Written apart from the bench: no current source and no operating point. The reference is
+* diode-connected and its gate swept by a voltage source; every output's drain sits at 0.9 V.
+* The currents are read where the reference carries 1 uA, by interpolation. The test fills in
+* CELL and the models, temperature and netlist.
+xdut G D1 D2 D3 G 0 0 {CELL}
+Vg G 0 0.8
+Vcm VCM 0 0.9
+Vm1 VCM D1 0
+Vm2 VCM D2 0
+Vm3 VCM D3 0
 .control
-op
-let iref = i(vm0)
-let e1 = abs(i(vm1) / ({R1} * iref) - 1) * 100
-let e2 = abs(i(vm2) / ({R2} * iref) - 1) * 100
-let second_error_pct = (e1 + e2 + abs(e1 - e2)) / 2
-let second_iref_ua = iref * 1e6
-print second_error_pct
-print second_iref_ua
+dc Vg 0.6 1.1 0.5m
+meas dc vg_ref when i(vg)=-1e-6
+meas dc i1 find i(vm1) when i(vg)=-1e-6
+meas dc i2 find i(vm2) when i(vg)=-1e-6
+meas dc i3 find i(vm3) when i(vg)=-1e-6
+let second_e1_pct = (i1 / 1e-6 - 1) * 100
+let second_e2_pct = (i2 / 1e-6 - 1) * 100
+let second_e3_pct = (i3 / 1e-6 - 1) * 100
+let second_vgs = vg_ref
+print second_e1_pct
+print second_e2_pct
+print second_e3_pct
+print second_vgs
 .endc
