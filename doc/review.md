@@ -39,3 +39,11 @@ run; "not built yet" means the part the finding is about does not exist yet.
 | I3-1 | the kit scales a device's mismatch by its subcircuit parameter `mult`, not by ngspice's instance `m`: a schematic netlist written with `m=8` overstates that device's mismatch by about √8 (one tt_mm sample of the OTA pair's schematic read 11.1 mV where 40 extracted samples give σ 3.35 mV). Extracted netlists, one device a finger, are right, and signoff's mismatch rows run on them | `diffpair_offset` on the extraction | open: a mismatch row judged on a schematic (`ROW/schematic`, or the path's stretch rows before layout) will read high until the schematic netlists state fingers so the kit scales them right |
 | I4-1 | the MIM array ties its dummy ring to one bottom-plate port (B1 by default), which adds about 100 fF of substrate capacitance to that plate and about 0.9 fF to C(T1, B1); in the path this loads A+'s bottom plate more than A−'s | `cap_ratio_error` (met with the tie in place) | open for the path layout: choose `-tie` there, or give the dummies a port of their own |
 | I5-1 | signoff extracts wire resistance only where a cell's netlist holds devices, so the wires-only crosstalk fixture was judged on capacitance alone (about 1e-6 µV) | the fixture's own 1 pF MiM loads: its lvs matches (2 devices, 5 ports) and its pex holds 9 resistors of wiring; `signoff run signoff/primitives.toml`: worst 20.3 µV at ff, 0 °C, 1.98 V (16.2 to 20.3 µV over 18 points); second simulation `tests/cases/shield_rc_ladder.sp`: 3.1 µV at the load with the shield tied at x = 0 only, as the bench ties the fixture (0.73 µV tied at both ends, as in the path) | covered; signoff's figure is about 6 times the ladder's: its netlist spreads each net's capacitance over four of its pieces by name, not by place, which puts 15 of P's 20.5 fF to SHIELD on the MiMs' bottom-plate pieces (the victims follow them), and lumps the route's shield into one piece 1.85 Ω from the port, where the ladder spreads it along the route; both are pessimistic, and every figure is far under 200 µV |
+
+## Review of the built library
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| P1 | `tgate_ron` was met only at VDD/2, and a 1:2 switch is worst near 0.85 V (206 kΩ at ss, 0 °C, 1.62 V) | the `tgate` bench sweeps the input from 0.8 to 1.0 V in 1 mV steps and prints `ron_kohm` and `ron_worst_vin`; the chopper is now `tgate_n1p5_p3p0_l0p15`; `tests/tgate_ron.test` tgate-ron-worst-either-order (the worst found at the top of the range in either sweep direction, and inside it at 1.8 V) | covered (`signoff run -j 2 signoff/primitives.toml`: 130.4 kΩ at 0.865 V at ss, 0 °C, 1.62 V, 18 points) |
+| P2 | `mirror_ratio_error` held every drain at the reference's voltage, so it could not fail | the `mirror` bench holds every output at 0.9 V and prints `output1_error_pct`; the row's cell is the bias mirror `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4`; `tests/mirror_ratio.test` mirror-ratio-second (a gate-sweep deck on the schematic), mirror-ratio-skew-* (6 or 2 fingers of 4 on each output in turn, against the hand figure), mirror-mismatch-pelgrom, mirror-mismatch-factor-two | error covered (worst 0.082 % at ff, 0 °C, 18 points); `mirror_ratio_mismatch` measured, 3σ 2.20 % against its 1 % (stretch, missed; doc/library.md) |
+| P3 | the `tgate_ron` hand check accepted a ratio of 0.5 to 2 with a hand figure 15 % low | `tests/tgate_ron.test` tgate-ron-second (the worst point against 1/(gds_n + gds_p) of the operating point there, within 3 %), tgate-ron-planted-factor-two (copies of the bench reading twice and half fail) | covered |
