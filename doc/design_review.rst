@@ -206,23 +206,27 @@ Review of the built library
      - false pass
      - The row takes the worst over 0.8 to 1.0 V, the bench sweeps the input, and the chopper
        switch is resized.
-     - the row at 18 points
-     - see the table's end
+     - the row at 18 points (130.4 kΩ at 0.865 V at ss, 0 °C, 1.62 V for the new
+       1.5/3 µm switch); ``tests/tgate_ron.test`` tgate-ron-worst-either-order
+     - covered
    * - P2
      - ``mirror_ratio_error`` held every drain at the gate voltage with nominal models, so it
        read 8e-10 % and could catch only a wrong finger count.
      - false pass
      - The outputs are held at VCM, and the row's cell is the path's bias mirror. A stretch
        row prints the 40-sample mismatch.
-     - both rows at the library's corners; a Pelgrom figure at one point
-     - see the table's end
+     - both rows at 18 points (worst 0.082 %); ``tests/mirror_ratio.test``
+       mirror-ratio-second, mirror-ratio-skew-*, mirror-mismatch-pelgrom,
+       mirror-mismatch-factor-two
+     - error covered; the stretch mismatch reads 2.20 % at 3σ against 1 %
    * - P3
      - The ``tgate_ron`` hand check accepted a ratio of 0.5 to 2 while its hand figure read
        15 % low, so a bench that halved the resistance passed.
      - false pass
      - A tolerance that a factor of 2 either way fails.
-     - the cross-check's planted cases in ``tests/tgate_ron.test``
-     - see the table's end
+     - ``tests/tgate_ron.test`` tgate-ron-second (against 1/(gds_n + gds_p) at the worst
+       point, within 3 %) and tgate-ron-planted-factor-two
+     - covered
    * - P4
      - Our own ring and route checks caught 16 of 26 harmful single-shape faults. A ring's
        port label moved off its metal and a 0.3 µm cut across a shield plane both survived.
