@@ -1,6 +1,4 @@
-# bottomplate-kit: one target a view. build/ is the only output folder.
-#   make signoff   build every cell, netlist and bench from source, then sign off
-#   make test      the project's own tests (tcltest), ending in 'N passed, N failed'
+# Build and sign-off of bottomplate-kit (one target a view, all output in build/)
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -8,41 +6,51 @@ XSCHEMRC := $(CURDIR)/xschem/xschemrc
 BENCH_SCH := $(wildcard xschem/tb_*.sch)
 BENCH_SPICE := $(patsubst xschem/%.sch,build/benches/%.spice,$(BENCH_SCH))
 CONFIGS := primitives cspath regfile
+JOBS ?= $(shell nproc)
 
-.PHONY: all deps lock cells benches timing views update-views test signoff characterise clean
+.PHONY: all deps lock cells cell benches timing views update-views test signoff characterise clean
 
 all: cells benches timing
 
-# Tools this project needs; installs what Debian or PyPI can give, fails on the rest.
+# Tools the project needs (installs what apt or pip can give, fails naming the rest)
 deps:
 	@tclsh tests/tools.tcl
 
-# Copies of the locked specification (never the pending list, which is the project's).
+# Copies of the locked specification, never the project's pending list
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# Every primitive cell: build/mag, build/gds and build/views/{xschem,spice}.
+# Every listed cell: build/mag, build/gds and build/views/{xschem,spice}
 cells: deps
 	@mkdir -p build
 	$(MAGIC) lib/build_cells.tcl < /dev/null > build/cells.log 2>&1 || { tail -30 build/cells.log; exit 1; }
 	@grep -c '^built ' build/cells.log | sed 's/^/cells built: /'
 
-# Benches netlisted from their xschem schematics.
+# One cell of your own size into OUT/{mag,gds,xschem,spice}, never build/ or views/, e.g.
+#   make cell GEN=tgate NAME=mytg OUT=mycells ARGS="-wn 0.84 -wp 1.68"
+cell: export BPK_CELL_GEN = $(GEN)
+cell: export BPK_CELL_NAME = $(NAME)
+cell: export BPK_CELL_OUT = $(OUT)
+cell: export BPK_CELL_ARGS = $(ARGS)
+cell: deps
+	@log=$$(mktemp); $(MAGIC) lib/make_cell.tcl < /dev/null > $$log 2>&1; rc=$$?; \
+	  grep -E '^(wrote|make cell:)' $$log || tail -20 $$log; rm -f $$log; exit $$rc
+
+# Benches netlisted from their xschem schematics (the symbols bring the cells' netlists)
 benches: deps cells $(BENCH_SPICE)
-build/benches/%.spice: xschem/%.sch xschem/xschemrc
+build/benches/%.spice: xschem/%.sch xschem/xschemrc $(wildcard views/xschem/*.sym)
 	@mkdir -p build/benches $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o build/benches -N $*.spice $< > build/benches/$*.xschem.log 2>&1 || { cat build/benches/$*.xschem.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$<: a symbol is missing (make update-views?)"; rm -f $@; exit 1; }
 
-# The frame timing: chip sequences, control waveforms, the numbers table.
+# Frame timing (chip sequences, control waveforms, the numbers table)
 timing:
 	@mkdir -p build/timing
 	tclsh design/frame_timing.tcl -out build/timing
 
-# Copy freshly built symbols and netlists into views/ (committed; signoff's rebuilt
-# check compares them with the next build).
+# Fresh symbols and netlists into views/, which is committed and compared with the next build
 update-views: cells
 	rsync -r --delete build/views/xschem/ views/xschem/
 	rsync -r --delete build/views/spice/ views/spice/
@@ -50,17 +58,26 @@ update-views: cells
 test: deps cells benches timing
 	tclsh tests/all.tcl
 
-# Each configuration signed off whole; its last line decides (only SIGNOFF PASS is signed off,
-# SIGNOFF OPEN means all that fails is on signoff/pending).
+# Each configuration is signed off whole and its spec table printed, then come the open items
+# and one verdict line a configuration. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
+# that all that fails is on signoff/pending.
 signoff: all
 	@rc=0; for c in $(CONFIGS); do \
-	  signoff run signoff/$$c.toml > build/signoff-$$c.log 2>&1; r=$$?; \
-	  grep -v '^        note' build/signoff-$$c.log | cut -c1-400; [ $$r -eq 0 ] || rc=1; \
+	  echo "== signoff $$c (log build/signoff-$$c.log)"; \
+	  signoff run -j $(JOBS) signoff/$$c.toml > build/signoff-$$c.log 2>&1 || rc=1; \
+	  grep -v '^        note' build/signoff-$$c.log | cut -c1-400; \
+	  table=build/signoff/$$c/spec/table.md; \
+	  if [ -s $$table ]; then echo "== $$c spec table"; cat $$table; fi; \
 	done; \
-	echo "== signoff/pending (open items)"; grep -v '^#' signoff/pending | grep -v '^ *$$'; exit $$rc
+	echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending | grep -v '^ *$$'; \
+	echo "== verdicts"; for c in $(CONFIGS); do \
+	  verdict=$$(tail -n 1 build/signoff-$$c.log); \
+	  case "$$verdict" in SIGNOFF*) ;; *) verdict="no verdict (see build/signoff-$$c.log)"; rc=1;; esac; \
+	  printf '%-11s %s\n' $$c "$$verdict"; \
+	done; exit $$rc
 
 characterise: all
-	@rc=0; for c in cspath_full regfile_full; do signoff run signoff/$$c.toml || rc=1; done; exit $$rc
+	@rc=0; for c in cspath_full regfile_full; do signoff run -j $(JOBS) signoff/$$c.toml || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

@@ -1,9 +1,10 @@
-# The primitive library's cells: three sizes of each generator (the size that the path
-# uses, a smaller and a larger one). Every cell here is listed in signoff/primitives.toml.
-# Read by lib/build_cells.tcl (make cells) and by the tests.
+# The primitive library's cells, three sizes of each generator, all listed in signoff/primitives.toml
 
 namespace eval bpk::cells {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable list {}
+    # where each cell is listed (file:line), for the build's messages
+    variable where [dict create]
     # the size of each role in the path
     variable role [dict create]
 }
@@ -11,15 +12,33 @@ namespace eval bpk::cells {
 # add NAME GENERATOR ?-option value ...?
 proc bpk::cells::add {name gen args} {
     variable list
-    if {[dict exists $list $name]} { error "cells: $name is listed twice" }
+    variable where
+    variable root
+    set frame [info frame -1]
+    set at ?
+    if {[dict exists $frame file]} {
+        set file [dict get $frame file]
+        if {[string first $root/ $file] == 0} { set file [string range $file [string length $root/] end] }
+        set at $file:[dict get $frame line]
+    }
+    if {[dict exists $list $name]} {
+        error "cells: $name is listed twice ($at and [dict get $where $name])"
+    }
     dict set list $name [list $gen {*}$args]
+    dict set where $name $at
 }
 
+# Build the listed cells (ONLY, when given). A generator that fails names the cell and where
+# it is listed.
 proc bpk::cells::build {{only {}}} {
     variable list
+    variable where
     dict for {name call} $list {
         if {[llength $only] && $name ni $only} continue
-        {*}[lindex $call 0] $name {*}[lrange $call 1 end]
+        if {[catch {{*}[lindex $call 0] $name {*}[lrange $call 1 end]} msg options]} {
+            set at [expr {[dict exists $where $name] ? [dict get $where $name] : "?"}]
+            return -options $options "cell $name (listed at $at): $msg"
+        }
         puts "built $name"
     }
 }
@@ -43,10 +62,10 @@ bpk::cells::add guardring_ntapdnw_3p0x3p0_r0p34   bpk::guardring -type ntap -dnw
 bpk::cells::add guardring_ntapdnw_10p0x6p0_r0p34  bpk::guardring -type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_40p0x30p0_r0p5  bpk::guardring -type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5
 
-# ---- diffpair_cc (issue 3): three sizes, the OTA input pair's first
+# ---- diffpair_cc: cells/diffpair_cc.tcl
 
-# ---- mirror_id (issue 3): three sizes, the path's first
+# ---- mirror_id: cells/mirror_id.tcl
 
-# ---- capmim_array (issue 4): the path's (four groups of 1 pF), a 2-group small one, a larger one
+# ---- capmim_array: cells/capmim_array.tcl
 
-# ---- shield_route and its crosstalk fixture shield_xtalk_* (issue 5)
+# ---- shield_route and its crosstalk fixture: cells/shield_route.tcl

@@ -1,24 +1,26 @@
-# Builds every cell of cells/*.tcl in Magic (make cells). A generator that fails stops the
-# build with its message.
+# Builds every cell of cells/*.tcl in Magic (make cells)
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path $here
 package require bpk
-set status 0
-set files [lsort [glob -nocomplain [file join $root cells *.tcl]]]
-# cells/primitives.tcl defines bpk::cells::add: it comes first, then each generator's own file
+
+# cells/primitives.tcl defines bpk::cells::add, so it is read first
 set first [file join $root cells primitives.tcl]
+set files [lsort [glob -nocomplain [file join $root cells *.tcl]]]
+set status 0
 foreach f [concat [list $first] [lsearch -all -inline -exact -not $files $first]] {
     if {[catch {source $f} msg]} {
-        puts "cells: $f: $msg"
         puts $::errorInfo
+        puts "cells: [string range $f [string length $root/] end]: $msg"
         set status 1
         break
     }
 }
+
+# the failing cell's name and file:line come last, where make shows them
 if {!$status && [catch {bpk::cells::build} msg]} {
-    puts "cells: $msg"
     puts $::errorInfo
+    puts "cells: $msg"
     set status 1
 }
 exit $status

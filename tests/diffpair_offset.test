@@ -32,8 +32,16 @@ proc bench_body {} {
     if {[regexp -line {^\*.*IS MISSING} [slurp $f] line]} {
         error "the netlisted bench lacks its cell ($line): its symbol is not in views/xschem (make update-views)"
     }
+    # the symbols bring their cells' .subckt blocks: dropped, as signoff drops them, so the
+    # deck runs on the netlist that the check includes
     set out {}
+    set copy 0
     foreach line [split [slurp $f] \n] {
+        if {[regexp -nocase {^\.subckt\s} $line]} { set copy 1 }
+        if {$copy} {
+            if {[regexp -nocase {^\.ends} $line]} { set copy 0 }
+            continue
+        }
         if {[string match {\*\**} $line] || [string match -nocase .end $line]} continue
         lappend out $line
     }

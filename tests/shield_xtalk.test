@@ -53,6 +53,22 @@ proc sx::spit {file text} {
     set f [open $file w]; puts -nonewline $f $text; close $f
 }
 
+# The bench deck without the .subckt blocks that its symbols bring (signoff drops them too)
+proc sx::deck_body {} {
+    variable deck
+    set out {}
+    set copy 0
+    foreach line [split [sx::slurp $deck] \n] {
+        if {[regexp -nocase {^\.subckt\s} $line]} { set copy 1 }
+        if {$copy} {
+            if {[regexp -nocase {^\.ends} $line]} { set copy 0 }
+            continue
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
 # The fixture cell that the bench instantiates (its xdut line's last word)
 proc sx::fixture {} {
     variable deck
@@ -74,7 +90,7 @@ proc sx::bench {name dut vdd} {
     sx::spit [file join $dir .spiceinit] "set num_threads=1\n"
     # the kit's models only where the fixture holds a kit device (stand-ins hold none)
     set models [expr {[string match -nocase *sky130_fd_pr__* $dut] ? "[sx::models]\n" : ""}]
-    sx::spit [file join $dir run.sp] "* shield bench, run $name at $vdd V\n.param vdd=$vdd\n$models$dut\n[sx::slurp $deck]\n"
+    sx::spit [file join $dir run.sp] "* shield bench, run $name at $vdd V\n.param vdd=$vdd\n$models$dut\n[sx::deck_body]\n"
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b run.sp < /dev/null > run.log 2>@1}]

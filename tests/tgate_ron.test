@@ -31,8 +31,16 @@ proc chopper_cell {} {
 proc bench_body {} {
     set f [file join $::root build benches tb_tgate_ron.spice]
     if {![file exists $f]} { error "no netlisted bench $f (make benches)" }
+    # the symbols bring their cells' .subckt blocks: dropped, as signoff drops them, so the
+    # deck runs on the netlist that the check includes
     set out {}
+    set copy 0
     foreach line [split [slurp $f] \n] {
+        if {[regexp -nocase {^\.subckt\s} $line]} { set copy 1 }
+        if {$copy} {
+            if {[regexp -nocase {^\.ends} $line]} { set copy 0 }
+            continue
+        }
         if {[string match {\*\**} $line] || [string match -nocase .end $line]} continue
         lappend out $line
     }
