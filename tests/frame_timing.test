@@ -542,7 +542,7 @@ test frame_timing-5.9 {alias coherence is symmetric in its two tones} -body {
 # 6. files: the numbers table, the outputs, and ngspice reading the controls
 
 test frame_timing-6.1 {doc/timing.md is the script's current -markdown output, naming its command} -body {
-    set fh [open [file join $root docs timing.md] r]
+    set fh [open [file join $root doc timing.md] r]
     fconfigure $fh -encoding utf-8
     set doc [read $fh]
     close $fh

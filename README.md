@@ -14,7 +14,7 @@ shielding, symmetry and supply rejection are the point.
 4. **Views**: LEF, Verilog-A, Verilog, Liberty, datasheet (not built yet).
 
 The plan of record and its reasons are in the project's planning documents; the design
-review's findings and what covers each are in `docs/review.md`.
+review's findings and what covers each are in `doc/review.md`.
 
 ## Commands
 
@@ -22,8 +22,9 @@ review's findings and what covers each are in `docs/review.md`.
     make test       # the project's tests (tcltest); ends in 'N passed, N failed'
 
 Both run on a fresh machine: `make` installs what is missing (apt, pip) first and fails,
-naming it, on what it cannot install. Other targets: `make cells` (every primitive cell into
-`build/`), `make benches` (xschem benches netlisted), `make timing` (frame timing),
+naming it, on what it cannot install. Other targets: `make cells` (every listed cell into
+`build/`), `make cell` (one cell of your own size into a folder of your own, below),
+`make benches` (xschem benches netlisted), `make timing` (frame timing),
 `make update-views` (copy fresh symbols and netlists into `views/`, which CI compares with
 the next build), `make lock` (copy the locked specification), `make characterise` (the full
 conditions, not run by CI).
@@ -32,10 +33,13 @@ conditions, not run by CI).
 
 The project is judged by the machine's `signoff` command, configured in `signoff/NAME.toml`
 (`primitives`, `cspath`, `regfile` in CI; `cspath_full`, `regfile_full` by
-`make characterise`). Its last line decides: **only `SIGNOFF PASS` is signed off**.
-`SIGNOFF OPEN` means that everything that fails is on `signoff/pending`, the one list of what
-is not met or not built, which CI prints. The locked specification (`signoff/*.limits.toml`)
-is a copy that is never edited.
+`make characterise`). `make signoff` prints each configuration's run and its spec table
+(the figures at every corner), then the open items, and ends with one verdict line for each
+configuration, which is the last line of that configuration's run. **Only `SIGNOFF PASS` is
+signed off.** `SIGNOFF OPEN` means that everything that fails is on `signoff/pending`, the
+one list of what is not met or not built. `make signoff JOBS=2` gives signoff two cores (all
+of them by default). The locked specification (`signoff/*.limits.toml`) is a copy that is
+never edited.
 
 ## Tools it needs
 
@@ -56,6 +60,40 @@ cross-checks only), and `signoff`.
 
 Rule values are read from the kit's Magic technology file by rule name (`lib/rules.tcl`);
 those Magic checks only through CIF layers are named there with their rule ids.
+
+## Using the library in your own design
+
+Every listed size has its symbol in `views/xschem` and its netlist in `views/spice`. A symbol
+carries its cell's `.subckt` (in its `spice_sym_def` attribute), so a schematic that places it
+netlists and simulates with no `.include`. `views/xschemrc` sources the kit's xschemrc and adds
+`views/xschem`. Give it to xschem with `--rcfile`, or source it from your own xschemrc.
+
+A size that is not listed is made with `make cell` into a folder of your own:
+
+    make cell GEN=tgate NAME=mytg OUT=$HOME/work/cells ARGS="-wn 0.84 -wp 1.68"
+
+This writes `mag/mytg.mag`, `gds/mytg.gds`, `xschem/mytg.sym` and `spice/mytg.spice` under
+`OUT`, with an `xschemrc` that sources `views/xschemrc` and adds the folder's symbols. `GEN` is
+any generator of the table above, `ARGS` its options. The name must be lower case (letters,
+digits and `_`), and `OUT` must lie outside the project's `build/` and `views/`, because signoff
+compares what is there with the committed views. A relative `OUT` is taken from the project's
+folder. Inside Magic, `source lib/make_cell.tcl` and then
+`bpk::make_cell tgate mytg $HOME/work/cells -wn 0.84 -wp 1.68` does the same.
+
+As an example, we measure the on-resistance of a 0.84/1.68 µm switch. The schematic
+`tests/cases/own_tgate_ron.sch` places two copies of it (`own_tgate`) with the kit's corner
+symbol and a MiM capacitor, forces 10 µA through each, with the input at 0.2 V on one and
+1.6 V on the other:
+
+    cd $HOME/work
+    make -C /path/to/bottomplate-kit cell GEN=tgate NAME=own_tgate OUT=$PWD/cells ARGS="-wn 0.84 -wp 1.68"
+    cp /path/to/bottomplate-kit/tests/cases/own_tgate_ron.sch .
+    xschem -n -s -q -x --rcfile cells/xschemrc -o . -N own_tgate_ron.spice own_tgate_ron.sch
+    ngspice -b own_tgate_ron.spice
+
+ngspice prints `ron_low = 1.197937e+03` and `ron_high = 2.535958e+03` (Ω at tt, 27 °C,
+1.8 V). The square law gives 720 Ω and 1790 Ω with a threshold of 0.7 V. It reads low because
+it leaves out the short channel's series resistance. `tests/own_cell.test` runs these steps.
 
 ## Frame timing
 
@@ -100,5 +138,5 @@ seeds, full scale and alias figures); `tests/frame_timing.test` fails when eithe
 `lib/` generators, `cells/` the listed sizes, `design/` hand analysis, `xschem/` benches,
 `views/` generated symbols and netlists (committed), `signoff/` configurations, the locked
 limits and the pending list, `tests/` tcltest suites with `cases/` (inputs written here),
-`fixtures/` (from elsewhere) and `faults/` (deliberate test bugs), `docs/`, `build/` (all
+`fixtures/` (from elsewhere) and `faults/` (deliberate test bugs), `doc/`, `build/` (all
 outputs; never committed).
