@@ -72,8 +72,8 @@ signoff: all
 	echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending | grep -v '^ *$$'; \
 	echo "== verdicts"; for c in $(CONFIGS); do \
 	  verdict=$$(tail -n 1 build/signoff-$$c.log); \
-	  case "$$verdict" in SIGNOFF*) ;; *) verdict="no verdict (see build/signoff-$$c.log)"; rc=1;; esac; \
-	  printf '%-11s %s\n' $$c "$$verdict"; \
+	  case "$$verdict" in SIGNOFF*) ;; *) verdict="$$c: no verdict (see build/signoff-$$c.log)"; rc=1;; esac; \
+	  echo "$$verdict"; \
 	done; exit $$rc
 
 characterise: all

@@ -10,11 +10,11 @@ package require bpk
 proc bpk::make_cell {gen name out args} {
     set gen [string trim $gen]
     if {$gen eq ""} {
-        error "make cell: no generator (GEN=tgate, for example; known: [join [bpk::generators] {, }])"
+        error "make cell: no generator (GEN=tgate, for example). Known: [join [bpk::generators] {, }]"
     }
     if {[string match bpk::* $gen]} { set gen [string range $gen 5 end] }
     if {$gen ni [bpk::generators]} {
-        error "make cell: '$gen' is not a generator (known: [join [bpk::generators] {, }])"
+        error "make cell: '$gen' is not a generator. Known: [join [bpk::generators] {, }]"
     }
     if {[string trim $name] eq ""} {
         error "make cell: the cell name is empty (NAME=mytg, for example)"
@@ -22,6 +22,10 @@ proc bpk::make_cell {gen name out args} {
     # SPICE folds case and Magic and GDS names take no punctuation, so one form serves all
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         error "make cell: cell name '$name' must be lower-case letters, digits and _, starting with a letter"
+    }
+    # a listed cell's symbol comes first on the search path and would stand in for this one
+    if {[file exists [file join $bpk::root views xschem $name.sym]]} {
+        error "make cell: $name is a listed cell of the library (views/xschem/$name.sym), so choose another name"
     }
     if {[string trim $out] eq ""} {
         error "make cell: no output folder (OUT=mycells, for example)"
@@ -31,11 +35,11 @@ proc bpk::make_cell {gen name out args} {
     foreach own [list build views] {
         set dir [file join $root $own]
         if {$out eq $dir || [string first $dir/ $out] == 0} {
-            error "make cell: OUT=$out is inside the project's $own/, which signoff compares; choose a folder of your own"
+            error "make cell: OUT=$out is inside the project's $own/, where signoff reads the listed cells. Choose a folder of your own."
         }
     }
     if {$out eq $root} {
-        error "make cell: OUT is the project's own folder; choose a folder of your own"
+        error "make cell: OUT is the project's folder. Choose a folder of your own."
     }
 
     set command "make cell GEN=$gen NAME=$name OUT=$out"
@@ -53,7 +57,7 @@ proc bpk::make_cell {gen name out args} {
     set rc [file join $out xschemrc]
     set f [open $rc w]
     fconfigure $f -translation lf
-    puts $f "# xschem settings for the cells in this folder (written by make cell; sources the bpk library's)"
+    puts $f "# xschem settings for the cells in this folder, written by make cell"
     puts $f "source [file join $root views xschemrc]"
     puts $f "append XSCHEM_LIBRARY_PATH :\[file join \[file dirname \[file normalize \[info script\]\]\] xschem\]"
     close $f

@@ -126,6 +126,12 @@ test own-cell-missing-generator "a missing generator is refused, naming the know
     list $rc [string match "*no generator*tgate*" $msg] [file exists $dir]
 } -result {1 1 0}
 
+test own-cell-listed-name "a listed cell's name is refused" -body {
+    set dir [file join $tmp listed]
+    lassign [make_cell GEN=tgate NAME=tgate_n1p0_p2p0_l0p15 OUT=$dir] rc msg
+    list $rc [string match "*tgate_n1p0_p2p0_l0p15 is a listed cell*" $msg] [file exists $dir]
+} -result {1 1 0}
+
 test own-cell-unknown-generator "a bpk helper that is not a generator is refused" -body {
     lassign [make_cell GEN=paint NAME=own_paint OUT=[file join $tmp paint]] rc msg
     list $rc [string match "*'paint' is not a generator*" $msg]
