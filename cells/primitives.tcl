@@ -1,12 +1,11 @@
-# The primitive library's cells, three sizes of each generator, all listed in signoff/primitives.toml
+# Cell list of the primitive library, and the size of each role in the path
 
 namespace eval bpk::cells {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable list {}
+    variable role [dict create]
     # where each cell is listed (file:line), for the build's messages
     variable where [dict create]
-    # the size of each role in the path
-    variable role [dict create]
 }
 
 # add NAME GENERATOR ?-option value ...?
@@ -61,11 +60,3 @@ bpk::cells::add guardring_ntap_40p0x30p0_r0p5     bpk::guardring -type ntap -w 4
 bpk::cells::add guardring_ntapdnw_3p0x3p0_r0p34   bpk::guardring -type ntap -dnw 1 -w 3.0 -h 3.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_10p0x6p0_r0p34  bpk::guardring -type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_40p0x30p0_r0p5  bpk::guardring -type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5
-
-# ---- diffpair_cc: cells/diffpair_cc.tcl
-
-# ---- mirror_id: cells/mirror_id.tcl
-
-# ---- capmim_array: cells/capmim_array.tcl
-
-# ---- shield_route and its crosstalk fixture: cells/shield_route.tcl

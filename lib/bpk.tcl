@@ -1,20 +1,9 @@
-# bpk: the bottomplate-kit primitive library for Magic (sky130A).
-#
-# Shared procs of every generator: the kit and its rules, the 5 nm grid, option parsing,
-# painting in nanometres, contacts and port labels, the MOS finger row that the transistor
-# generators place, and the writers of the xschem symbol and the SPICE netlist.
-#
-# Every generator is `bpk::NAME cellname ?-option value ...?` and returns a dict of what it
-# wrote. Geometry is kept in integer nanometres; Magic is given microns.
-#
-# The netlist is written from the parameters by the generator's own code, never extracted
-# from the layout, so LVS compares two independent descriptions.
+# bpk, the primitive library's shared procs (Magic Tcl, sky130A)
 
 namespace eval bpk {
     variable libdir [file dirname [file normalize [info script]]]
     variable root [file dirname $libdir]
-    # where built views go (build/ is the only output folder; `make update-views` copies
-    # symbols and netlists into views/, which CI compares with fresh ones)
+    # build/, or a folder of the designer's own (make cell)
     variable outdir [file join $root build]
     variable cell ""
     variable ports {}
@@ -25,6 +14,8 @@ package provide bpk 1.0
 source [file join $bpk::libdir rules.tcl]
 
 # ---------------------------------------------------------------- numbers and grid
+
+# Geometry is kept in integer nanometres, and Magic is given microns.
 
 # A length in microns, as the user writes it, to integer nm. Refuses a garbled number and
 # a value off the 5 nm manufacturing grid, naming the option.
@@ -625,8 +616,9 @@ proc bpk::view_dir {kind} {
     return [file join $base $kind]
 }
 
-# The netlist: a .subckt with PORTS in order and the device LINES, written from the
-# parameters. GENERATOR names the file and proc that wrote it.
+# The netlist: a .subckt with PORTS in order and the device LINES. It is written from the
+# parameters, never extracted from the layout, so LVS compares two independent descriptions.
+# GENERATOR names the file and proc that wrote it.
 proc bpk::write_spice {cellname ports lines generator about} {
     variable rebuild
     set dir [bpk::view_dir spice]

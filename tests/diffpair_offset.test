@@ -32,7 +32,7 @@ proc bench_body {} {
     if {[regexp -line {^\*.*IS MISSING} [slurp $f] line]} {
         error "the netlisted bench lacks its cell ($line): its symbol is not in views/xschem (make update-views)"
     }
-    # the symbols bring their cells' .subckt blocks: dropped, as signoff drops them, so the
+    # the .subckt blocks that the symbols bring are dropped, as signoff drops them, so the
     # deck runs on the netlist that the check includes
     set out {}
     set copy 0

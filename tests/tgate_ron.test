@@ -31,7 +31,7 @@ proc chopper_cell {} {
 proc bench_body {} {
     set f [file join $::root build benches tb_tgate_ron.spice]
     if {![file exists $f]} { error "no netlisted bench $f (make benches)" }
-    # the symbols bring their cells' .subckt blocks: dropped, as signoff drops them, so the
+    # the .subckt blocks that the symbols bring are dropped, as signoff drops them, so the
     # deck runs on the netlist that the check includes
     set out {}
     set copy 0

@@ -136,7 +136,7 @@ seeds, full scale and alias figures); `tests/frame_timing.test` fails when eithe
 ## Layout of the repository
 
 `lib/` generators, `cells/` the listed sizes, `design/` hand analysis, `xschem/` benches,
-`views/` generated symbols and netlists (committed), `signoff/` configurations, the locked
-limits and the pending list, `tests/` tcltest suites with `cases/` (inputs written here),
-`fixtures/` (from elsewhere) and `faults/` (deliberate test bugs), `doc/`, `build/` (all
-outputs; never committed).
+`views/` generated symbols and netlists (committed) with the xschemrc that finds them,
+`signoff/` configurations, the locked limits and the pending list, `tests/` tcltest suites
+with `cases/` (inputs written here), `fixtures/` (from elsewhere) and `faults/` (deliberate
+test bugs), `doc/`, `build/` (all outputs, never committed).
