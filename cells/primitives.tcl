@@ -1,22 +1,43 @@
 # Cell list of the primitive library, and the size of each role in the path
 
 namespace eval bpk::cells {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable list {}
     variable role [dict create]
+    # where each cell is listed (file:line), for the build's messages
+    variable where [dict create]
 }
 
 # add NAME GENERATOR ?-option value ...?
 proc bpk::cells::add {name gen args} {
     variable list
-    if {[dict exists $list $name]} { error "cells: $name is listed twice" }
+    variable where
+    variable root
+    set frame [info frame -1]
+    set at ?
+    if {[dict exists $frame file]} {
+        set file [dict get $frame file]
+        if {[string first $root/ $file] == 0} { set file [string range $file [string length $root/] end] }
+        set at $file:[dict get $frame line]
+    }
+    if {[dict exists $list $name]} {
+        error "cells: $name is listed twice ($at and [dict get $where $name])"
+    }
     dict set list $name [list $gen {*}$args]
+    dict set where $name $at
 }
 
+# Build the listed cells (ONLY, when given). A generator that fails names the cell and where
+# it is listed.
 proc bpk::cells::build {{only {}}} {
     variable list
+    variable where
     dict for {name call} $list {
         if {[llength $only] && $name ni $only} continue
-        {*}[lindex $call 0] $name {*}[lrange $call 1 end]
+        if {[catch {{*}[lindex $call 0] $name {*}[lrange $call 1 end]} msg options]} {
+            set at [expr {[dict exists $where $name] ? [dict get $where $name] : "?"}]
+            return -options $options "cell $name (listed at $at): $msg"
+        }
         puts "built $name"
     }
 }
