@@ -9,9 +9,9 @@ BENCH_SCH := $(wildcard xschem/tb_*.sch)
 BENCH_SPICE := $(patsubst xschem/%.sch,build/benches/%.spice,$(BENCH_SCH))
 CONFIGS := primitives cspath regfile
 
-.PHONY: all deps lock cells benches timing views update-views test signoff characterise clean
+.PHONY: all deps lock cells benches timing gmid views update-views test signoff characterise clean
 
-all: cells benches timing
+all: cells benches timing gmid
 
 # Tools this project needs; installs what Debian or PyPI can give, fails on the rest.
 deps:
@@ -41,13 +41,20 @@ timing:
 	@mkdir -p build/timing
 	tclsh design/frame_timing.tcl -out build/timing
 
+# gm/Id tables of the kit's devices at the path's corners (committed; rebuilt when the
+# generator or the corners change, a few seconds of ngspice).
+GMID_TABLES := $(foreach d,nfet pfet,$(foreach c,tt ss ff,design/gmid/$(d)_$(c).tsv))
+gmid: $(GMID_TABLES)
+$(GMID_TABLES) &: design/gmid_tables.tcl signoff/cspath.limits.toml
+	tclsh design/gmid_tables.tcl
+
 # Copy freshly built symbols and netlists into views/ (committed; signoff's rebuilt
 # check compares them with the next build).
 update-views: cells
 	rsync -r --delete build/views/xschem/ views/xschem/
 	rsync -r --delete build/views/spice/ views/spice/
 
-test: deps cells benches timing
+test: deps cells benches timing gmid
 	tclsh tests/all.tcl
 
 # Each configuration signed off whole; its last line decides (only SIGNOFF PASS is signed off,
