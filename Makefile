@@ -9,9 +9,9 @@ BENCH_SCH := $(wildcard xschem/tb_*.sch)
 BENCH_SPICE := $(patsubst xschem/%.sch,build/benches/%.spice,$(BENCH_SCH))
 CONFIGS := primitives cspath regfile
 
-.PHONY: all deps lock cells benches timing gmid views update-views test signoff characterise clean
+.PHONY: all deps lock cells benches timing gmid sizing views update-views test signoff characterise clean
 
-all: cells benches timing gmid
+all: cells benches timing gmid sizing
 
 # Tools this project needs; installs what Debian or PyPI can give, fails on the rest.
 deps:
@@ -48,13 +48,17 @@ gmid: $(GMID_TABLES)
 $(GMID_TABLES) &: design/gmid_tables.tcl signoff/cspath.limits.toml
 	tclsh design/gmid_tables.tcl
 
+# Hand sizing of the path's blocks, one script a line (each writes its design/sizes/ file).
+sizing: gmid
+	tclsh design/ota_sizing.tcl
+
 # Copy freshly built symbols and netlists into views/ (committed; signoff's rebuilt
 # check compares them with the next build).
 update-views: cells
 	rsync -r --delete build/views/xschem/ views/xschem/
 	rsync -r --delete build/views/spice/ views/spice/
 
-test: deps cells benches timing gmid
+test: deps cells benches timing gmid sizing
 	tclsh tests/all.tcl
 
 # Each configuration signed off whole; its last line decides (only SIGNOFF PASS is signed off,
