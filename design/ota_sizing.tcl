@@ -455,7 +455,7 @@ proc ota_sizing::corner_figures {o devices corner cc_nom_f} {
         noise_held_uv_rms [expr {sqrt($s_in * acos(-1) / 2 * $gbw) * 1e6}] \
         offset_sigma_mv [expr {$offset * 1e3}] pair_sigma_mv [expr {$s_pair * 1e3}] \
         slew_v_per_us [expr {[dict get $o i_tail_ua] * 1e-6 / $cc / 1e6}] \
-        gm1_us [expr {$gm1 * 1e6}] gm2_us [expr {$gm2 * 1e6}] \
+        gm1_us [expr {$gm1 * 1e6}] gm2_us [expr {$gm2 * 1e6}] g1_ns [expr {$g1 * 1e9}] g2_ns [expr {$g2 * 1e9}] \
         gm_id_pair [dict get $pair gm_id] gm_id_driver [dict get $driver gm_id] \
         gm_id_load [dict get $load gm_id] gm_id_sink [dict get $sink gm_id] \
         vdsat_driver_v [dict get $driver vdsat] vdsat_sink_v [dict get $sink vdsat] \
@@ -475,19 +475,22 @@ proc ota_sizing::least {figures key} {
     return [worst [dict map {c f} $figures {dict get $f $key}] least]
 }
 
-# ---- the Miller capacitor: a capmim_array of two equal groups of two square units
+# ---- the Miller capacitor: a capmim_array of two equal groups of square units
 
 proc ota_sizing::cc_array {cc_f} {
     lassign [mim nom] ca dw
-    set n 2
-    set side [expr {sqrt($cc_f / $n / $ca) - $dw}]
-    set side [expr {max(2.0, ceil($side * 10 - 1e-9) / 10.0)}]
+    # units a group and the core that holds both groups in common centroid
+    foreach {n rows cols} {2 2 2 4 2 4 8 4 4} {
+        set side [expr {sqrt($cc_f / $n / $ca) - $dw}]
+        set side [expr {max(2.0, ceil($side * 10 - 1e-9) / 10.0)}]
+        if {$side <= 20.0} break
+    }
     if {$side > 20.0} { error "ota_sizing: Miller capacitor [format %.0f [expr {$cc_f * 1e15}]] fF needs units over 20 um" }
     set unit [expr {$ca * ($side + $dw) ** 2}]
     set s [format %.1f $side]
     return [dict create generator bpk::capmim_array \
-        params [list -w $s -l $s -rows 2 -cols 2 -groups [list $n $n]] \
-        cell capmim_array_2x2_g${n}_${n}_w[um $s]_l[um $s] \
+        params [list -w $s -l $s -rows $rows -cols $cols -groups [list $n $n]] \
+        cell capmim_array_${rows}x${cols}_g${n}_${n}_w[um $s]_l[um $s] \
         nets {T1 XP B1 OUTP T2 XN B2 OUTN} cc_nom_f [expr {$n * $unit}] side_um $side units $n]
 }
 
