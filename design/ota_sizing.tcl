@@ -31,6 +31,7 @@ namespace eval ota_sizing {
         cmfb_l 1.0
         cmfb_nf 8
         startup_l 0.5
+        startup_ratio {5 3}
         cc_pf 0
         margin_v 0.05
         gain_min_db 55
@@ -84,7 +85,7 @@ proc ota_sizing::options {argv} {
         }
         if {![llength $args]} { error "ota_sizing: $key needs a value" }
         set args [lassign $args value]
-        if {$name ni {out gm_sizes swing_diff_v} && ![string is double -strict $value]} {
+        if {$name ni {out gm_sizes swing_diff_v startup_ratio} && ![string is double -strict $value]} {
             error "ota_sizing: $key \"$value\" is not a number"
         }
         dict set o $name $value
@@ -278,10 +279,11 @@ proc ota_sizing::devices {o} {
             nets [list DA CMO DB CMV GA $out GB VCM S $tail B VSS] \
             mos [list n $cmfb_l $cmfb_nf [expr {$i_cmfb_ua / 2.0}]]]
     }
-    dict set d cmfb_vcm [list generator bpk::mirror_id params [list -type p -w $w -l $load_l -ratio {4 3} -unit 2] \
-        cell mirror_id_p_w[um $w]_l[um $load_l]_r4x3_u2 \
+    lassign $startup_ratio r_diode r_copy
+    dict set d cmfb_vcm [list generator bpk::mirror_id params [list -type p -w $w -l $load_l -ratio $startup_ratio -unit 2] \
+        cell mirror_id_p_w[um $w]_l[um $load_l]_r${r_diode}x${r_copy}_u2 \
         nets {D0 CMV D1 SU G CMV S VDD B VDD} \
-        mos [list p $load_l 8 $i_cmfb_ua]]
+        mos [list p $load_l [expr {2 * $r_diode}] $i_cmfb_ua]]
     dict set d startup [list generator bpk::mirror_id params [list -type n -w $w -l $startup_l -ratio {1 1} -unit 2] \
         cell mirror_id_n_w[um $w]_l[um $startup_l]_r1x1_u2 \
         nets {D0 XP D1 XN G SU S VSS B VSS} mos {}]
@@ -294,7 +296,8 @@ proc ota_sizing::devices {o} {
     return $d
 }
 
-# Current from VDD (uA), each branch named.
+# Current from VDD (uA), each branch named, at nominal mirror ratios; the corner figures
+# add the mirrors' channel-length modulation.
 proc ota_sizing::current {o} {
     dict with o {}
     # the start-up comparator's sink carries i_cmfb at most (its PMOS copy gives 3/4 of it)
@@ -302,13 +305,13 @@ proc ota_sizing::current {o} {
         CMFB [expr {2 * $i_cmfb_ua}] "start-up comparator" $i_cmfb_ua]
 }
 
-proc ota_sizing::check_current {o} {
-    set parts [current $o]
-    set total [tcl::mathop::+ {*}[dict values $parts]]
-    set limit [dict get $o current_max_ua]
+proc ota_sizing::check_current {d} {
+    set f [dict get $d figures]
+    lassign [worst [dict map {c v} $f {dict get $v current_ua}] greatest] corner total
+    set limit [dict get $d options current_max_ua]
     if {$total > $limit + 1e-9} {
-        set list [join [lmap {k v} $parts {format "%s %g" $k $v}] {, }]
-        error [format "ota_sizing: current: the OTA draws %.2f uA, over its %g uA (%s)" $total $limit $list]
+        set list [join [lmap {k v} [dict get $f $corner current_parts] {format "%s %.3g" $k $v}] {, }]
+        error [format "ota_sizing: current: the OTA draws %.2f uA at %s, over its %g uA (%s)" $total $corner $limit $list]
     }
     return $total
 }
@@ -445,6 +448,44 @@ proc ota_sizing::corner_figures {o devices corner cc_nom_f} {
     set s_sink [pair_sigma nfet $finger_w [dict get $sink l] [dict get $sink fingers]]
     set offset [expr {sqrt($s_pair ** 2 + ([dict get $load gm] / $gm1 * $s_load) ** 2
         + ($s_driver ** 2 + ([dict get $sink gm] / $gm2 * $s_sink) ** 2) / $a1 ** 2)}]
+    # start-up trip, with SU at VDD/2: the copy of the VCM sides' sum (ratio k) equals the
+    # sink, so each CMFB pair carries a share f = sink / (2 k I_cmfb) on its VCM side; the
+    # outputs then sit below VCM by the difference of the pair's two VGS at those currents
+    lassign [dict get $o startup_ratio] r_diode r_copy
+    set bias [dict get $p bias]
+    set diode [dict get $p cmfb_vcm]
+    set vdd [dict get {tt 1.8 ss 1.62 ff 1.98} $corner]
+    set lambda_n [expr {[dict get $bias gds] / ([dict get $o i_tail_ua] * 1e-6)}]
+    set lambda_p [expr {[dict get $diode gds] / ([dict get $o i_cmfb_ua] * 1e-6)}]
+    set su_sink [expr {1 + $lambda_n * ($vdd / 2 - [dict get $bias vgs])}]
+    set copy [expr {double($r_copy) / $r_diode * (1 + $lambda_p * ($vdd / 2 - [dict get $diode vgs]))}]
+    # the CMFB tails sit at VCM less the VCM side's VGS, below the reference's VGS, so they
+    # carry less than I_cmfb; a few passes settle it
+    set tail 1.0
+    set cmfb_w [dict get $cmfb w]
+    set cmfb_l [dict get $cmfb l]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set share [expr {$su_sink / (2 * $copy * $tail)}]
+        if {$share <= 0.5 || $share >= 1.0} {
+            error "ota_sizing: start-up ratio [dict get $o startup_ratio] never trips or trips in operation at $corner (VCM-side share [format %.3f $share])"
+        }
+        set vgs {}
+        foreach f [list $share [expr {1 - $share}]] {
+            set density [expr {$f * $tail * [dict get $o i_cmfb_ua] * 1e-6 / $cmfb_w}]
+            if {[catch {gmid::solve nfet $corner $cmfb_l id_a_per_um $density} g]} {
+                error "ota_sizing: start-up trip at $corner: $g"
+            }
+            lappend vgs [gmid::at nfet $corner $cmfb_l $g vgs_v]
+        }
+        set tail [expr {1 + $lambda_n * ([dict get $o vcm_v] - [lindex $vgs 0] - [dict get $bias vgs])}]
+    }
+    set trip [expr {[lindex $vgs 0] - [lindex $vgs 1]}]
+    # supply current: the sinks and the tail copy the reference (a diode at its VGS) at
+    # other drain voltages, the outputs at VCM and the tail under the input pair
+    set vcm [dict get $o vcm_v]
+    set i2 [expr {[dict get $o i2_ua] + 1e6 * [dict get $sink gds] * ($vcm - [dict get $bias vgs])}]
+    set i_tail [expr {[dict get $o i_tail_ua] + 1e6 * [dict get $bias gds] * ($vcm - [dict get $pair vgs] - [dict get $bias vgs])}]
+    set parts [dict merge [current $o] [dict create "first stage" $i_tail "second stage" [expr {2 * $i2}]]]
     # swing at the least supply: the driver and the sink each keep vdsat plus a margin
     set top [expr {[dict get $o vdd_min_v] - [dict get $o vcm_v] - [dict get $driver vdsat] - [dict get $o margin_v]}]
     set bottom [expr {[dict get $o vcm_v] - [dict get $sink vdsat] - [dict get $o margin_v]}]
@@ -461,7 +502,7 @@ proc ota_sizing::corner_figures {o devices corner cc_nom_f} {
         vdsat_driver_v [dict get $driver vdsat] vdsat_sink_v [dict get $sink vdsat] \
         vsg_driver_v [dict get $driver vgs] vgs_pair_v [dict get $pair vgs] \
         c1_ff [expr {$c1 * 1e15}] c2_ff [expr {$c2 * 1e15}] cc_ff [expr {$cc * 1e15}] \
-        c_vg_ff [expr {$c_vg * 1e15}]]
+        c_vg_ff [expr {$c_vg * 1e15}] startup_trip_mv [expr {$trip * 1e3}] current_ua [tcl::mathop::+ {*}[dict values $parts]] current_parts $parts]
 }
 
 proc ota_sizing::all_corners {o devices cc_nom_f} {
@@ -497,7 +538,6 @@ proc ota_sizing::cc_array {cc_f} {
 proc ota_sizing::design {o} {
     variable corners
     variable cap_corner
-    set total [check_current $o]
     lassign [swing_needed $o] swing_req swing_from
     set devices [devices $o]
     # the MiM of every corner against nominal, at the unit size found below (first pass nominal)
@@ -535,6 +575,7 @@ proc ota_sizing::design {o} {
     }
     set figures [all_corners $o $devices [dict get $array cc_nom_f]]
     dict set devices miller [dict remove $array cc_nom_f side_um units]
+    set total [lindex [worst [dict map {c v} $figures {dict get $v current_ua}] greatest] 1]
     return [dict create options $o devices $devices figures $figures current_ua $total \
         current_parts [current $o] cc_nom_ff [expr {[dict get $array cc_nom_f] * 1e15}] \
         swing_req_v $swing_req swing_from $swing_from]
@@ -544,6 +585,7 @@ proc ota_sizing::design {o} {
 proc ota_sizing::check {d} {
     set o [dict get $d options]
     set f [dict get $d figures]
+    check_current $d
     lassign [least $f gain_db] corner value
     if {$value < [dict get $o gain_min_db]} {
         error [format "ota_sizing: gain: %.2f dB at %s, below %g dB" $value $corner [dict get $o gain_min_db]]
@@ -596,7 +638,9 @@ proc ota_sizing::lines {d} {
     set out {}
     foreach {key value} [summary $d] { lappend out "$key = [fmt $key $value]" }
     foreach c $corners {
-        dict for {key value} [dict get $d figures $c] { lappend out "${key}_$c = [fmt $key $value]" }
+        dict for {key value} [dict get $d figures $c] {
+            if {$key ne "current_parts"} { lappend out "${key}_$c = [fmt $key $value]" }
+        }
     }
     return $out
 }
@@ -617,6 +661,7 @@ proc ota_sizing::table {d} {
         {gm1_us "gm of a pair device" uS %.1f}
         {gm2_us "gm of a driver device" uS %.0f}
         {cc_ff "Miller capacitor" fF %.0f}
+        {startup_trip_mv "start-up acts below VCM by" mV %.0f}
     }
     set out [list "| figure | unit | [join $corners { | }] |" "|---|---|[string repeat ---:| [llength $corners]]"]
     foreach r $rows {
@@ -624,8 +669,16 @@ proc ota_sizing::table {d} {
         set cells [lmap c $corners {format $format [dict get $f $c $key]}]
         lappend out "| $label | $unit | [join $cells { | }] |"
     }
-    set current [format %.1f [dict get $d current_ua]]
-    lappend out "| supply current (every corner) | uA | [join [lmap c $corners {set current}] { | }] |"
+    lappend out "| supply current | uA | [join [lmap c $corners {format %.1f [dict get $f $c current_ua]}] { | }] |"
+    return $out
+}
+
+proc ota_sizing::device_table {d} {
+    set out [list "| role | cell | connections |" "|---|---|---|"]
+    dict for {name dev} [dict get $d devices] {
+        set nets [join [lmap {port net} [dict get $dev nets] {set x "$port $net"}] ", "]
+        lappend out "| $name | `[dict get $dev cell]` | $nets |"
+    }
     return $out
 }
 
@@ -634,7 +687,7 @@ proc ota_sizing::sizes_text {d} {
     set out [list "# generated by $command; do not edit" "set ota_sizes \{"]
     foreach {key value} [summary $d] { lappend out "    $key [fmt $key $value]" }
     foreach c $::ota_sizing::corners {
-        foreach key {gain_db gbw_mhz pm_deg swing_diff_v noise_in_nv_rthz offset_sigma_mv} {
+        foreach key {gain_db gbw_mhz pm_deg swing_diff_v noise_in_nv_rthz offset_sigma_mv current_ua} {
             lappend out "    ${key}_$c [fmt $key [dict get $d figures $c $key]]"
         }
     }
@@ -667,9 +720,9 @@ proc ota_sizing::main {argv} {
     set d [design $o]
     check $d
     if {[dict get $o markdown]} {
-        puts "Generated by `tclsh design/ota_sizing.tcl -markdown` (every corner at 1.62 V for the swing):"
-        puts ""
         puts [join [table $d] \n]
+        puts ""
+        puts [join [device_table $d] \n]
         return
     }
     puts [join [lines $d] \n]

@@ -54,7 +54,11 @@ proc direct_op {device corner l w m vgs vds} {
     lappend deck .endc .end
     set sp [file join $::workdir direct_${device}_$corner.sp]
     spit $sp [join $deck \n]\n
+    # ngspice leaves bsim4v5.out where it runs
+    set here [pwd]
+    cd $::workdir
     catch {exec ngspice -b $sp < /dev/null 2>@1} out
+    cd $here
     foreach name {mid gp gn dp dn} {
         if {![regexp -line "^id_$name = (\\S+)" $out -> v($name)] || ![string is double -strict $v($name)]} {
             error "direct_op: ngspice printed no id_$name:\n$out"

@@ -14,7 +14,7 @@ set ota_sizes {
     offset_sigma_mv_corner ff
     noise_held_uv_rms 119.8
     noise_held_uv_rms_corner ss
-    current_ua 52.00
+    current_ua 53.69
     bias_in_ua 1.00
     cc_ff 580.8
     swing_needed_v 0.920
@@ -27,18 +27,21 @@ set ota_sizes {
     swing_diff_v_tt 1.119
     noise_in_nv_rthz_tt 29.03
     offset_sigma_mv_tt 2.72
+    current_ua_tt 53.60
     gain_db_ss 75.67
     gbw_mhz_ss 8.293
     pm_deg_ss 67.85
     swing_diff_v_ss 1.091
     noise_in_nv_rthz_ss 33.2
     offset_sigma_mv_ss 2.70
+    current_ua_ss 53.58
     gain_db_ff 76.93
     gbw_mhz_ff 12.21
     pm_deg_ff 65.01
     swing_diff_v_ff 1.135
     noise_in_nv_rthz_ff 27.18
     offset_sigma_mv_ff 2.75
+    current_ua_ff 53.69
     device {
         input_pair {generator bpk::diffpair_cc cell diffpair_cc_n_w1p0_l1p0_nf8 params {-type n -w 1.0 -l 1.0 -nf 8} nets {DA XP DB XN GA INP GB INN S TAIL B VSS}}
         driver {generator bpk::diffpair_cc cell diffpair_cc_p_w1p0_l0p5_nf32 params {-type p -w 1.0 -l 0.5 -nf 32} nets {DA OUTP DB OUTN GA XP GB XN S VDD B VDD}}
@@ -47,7 +50,7 @@ set ota_sizes {
         load {generator bpk::mirror_id cell mirror_id_p_w1p0_l2p0_r1x2x2_u2 params {-type p -w 1.0 -l 2.0 -ratio {1 2 2} -unit 2} nets {D0 CMO D1 XP D2 XN G CMO S VDD B VDD}}
         cmfb_p {generator bpk::diffpair_cc cell diffpair_cc_n_w1p0_l1p0_nf8 params {-type n -w 1.0 -l 1.0 -nf 8} nets {DA CMO DB CMV GA OUTP GB VCM S CMT1 B VSS}}
         cmfb_n {generator bpk::diffpair_cc cell diffpair_cc_n_w1p0_l1p0_nf8 params {-type n -w 1.0 -l 1.0 -nf 8} nets {DA CMO DB CMV GA OUTN GB VCM S CMT2 B VSS}}
-        cmfb_vcm {generator bpk::mirror_id cell mirror_id_p_w1p0_l2p0_r4x3_u2 params {-type p -w 1.0 -l 2.0 -ratio {4 3} -unit 2} nets {D0 CMV D1 SU G CMV S VDD B VDD}}
+        cmfb_vcm {generator bpk::mirror_id cell mirror_id_p_w1p0_l2p0_r5x3_u2 params {-type p -w 1.0 -l 2.0 -ratio {5 3} -unit 2} nets {D0 CMV D1 SU G CMV S VDD B VDD}}
         startup {generator bpk::mirror_id cell mirror_id_n_w1p0_l0p5_r1x1_u2 params {-type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2} nets {D0 XP D1 XN G SU S VSS B VSS}}
         reset_p {generator bpk::tgate cell tgate_n2p0_p4p0_l0p15_nf2 params {-wn 2.0 -wp 4.0 -l 0.15 -nf 2} nets {A OUTP B INN EN RST ENB RST_B VDD VDD VSS VSS}}
         reset_n {generator bpk::tgate cell tgate_n2p0_p4p0_l0p15_nf2 params {-wn 2.0 -wp 4.0 -l 0.15 -nf 2} nets {A OUTN B INP EN RST ENB RST_B VDD VDD VSS VSS}}
