@@ -25,7 +25,7 @@ namespace eval ota_sizing {
         pair_l 1.0
         pair_nf 8
         driver_l 0.5
-        driver_nf 32
+        driver_nf 48
         nmos_l 1.0
         load_l 2.0
         cmfb_l 1.0

@@ -24,6 +24,7 @@ review's findings and what covers each are in `docs/review.md`.
 Both run on a fresh machine: `make` installs what is missing (apt, pip) first and fails,
 naming it, on what it cannot install. Other targets: `make cells` (every primitive cell into
 `build/`), `make benches` (xschem benches netlisted), `make timing` (frame timing),
+`make gmid` (gm/Id tables of the kit's devices), `make sizing` (hand sizing of the path's blocks),
 `make update-views` (copy fresh symbols and netlists into `views/`, which CI compares with
 the next build), `make lock` (copy the locked specification), `make characterise` (the full
 conditions, not run by CI).

@@ -29,7 +29,7 @@ run; "not built yet" means the part the finding is about does not exist yet.
 
 | id | case | state | rule for the part, and where it is held |
 |---|---|---|---|
-| R2-1 | the OTA can latch at power-up with its outputs at 0 V: with an NMOS input pair and every capacitor at 0 V, reset ties input to output at 0 V, the pair stays off, the first-stage outputs go to VDD and the PMOS second stage stays off; a bench started from a solved operating point never sees it | not built yet (the OTA is a later issue) | the OTA needs a start-up device or CMFB path that works with its input pair off; the integ bench starts with VDD ramped from 0 V and every capacitor discharged, so a latched OTA fails `integ_error`. Held in `signoff/pending` on `cspath:spec:integ_error` and `cspath:spec:ota_dc_gain` |
+| R2-1 | the OTA can latch at power-up with its outputs at 0 V: with an NMOS input pair and every capacitor at 0 V, reset ties input to output at 0 V, the pair stays off, the first-stage outputs go to VDD and the PMOS second stage stays off; a bench started from a solved operating point never sees it | sized: `design/ota_sizing.tcl` adds a start-up device driven from the CMFB that acts only while the output common mode is low; `tests/ota_sizing.test` ota-startup-* (the sized devices, flat, from the latched state: back at VCM at tt, ss and ff) and ota-startup-removed-* (a copy without the start-up device stays latched); the OTA schematic and its start-up bench not built yet | the OTA needs a start-up device or CMFB path that works with its input pair off; the integ bench starts with VDD ramped from 0 V and every capacitor discharged, so a latched OTA fails `integ_error`. Held in `signoff/pending` on `cspath:spec:integ_error` and `cspath:spec:ota_dc_gain` |
 | R2-2 | the plan weights the integrator's output noise by \|Tc·sinc(πfTc)\|², the weight of current noise before integration, so the result is in V²·s² and noise reads about −100 dB where it is about −43 dB | holds for the plan; not built yet (the integ bench is a later issue) | with the path held integrating, the output noise density is Sv = Si/(2πfC)², and the variance over a window is ∫ Si·Tc²·sinc²(πfTc)/C² df = ∫ Sv·4·sin²(πfTc) df: weight the output noise by 4·sin²(πfTc), and Tc²·sinc²(πfTc)/C² only on current noise referred to the virtual ground. Held in `signoff/pending` on `cspath:spec:integ_error`; the bench's test compares `noise_db` with the hand figure at tt |
 
 ## Found while building the library
