@@ -1,10 +1,4 @@
 # Reader of the gm/Id tables in design/gmid/ (package gmid 1.0)
-#
-#   gmid::at DEVICE CORNER L_UM GM_ID COLUMN     a column at a gm/Id, linear between rows
-#   gmid::solve DEVICE CORNER L_UM COLUMN VALUE  the gm/Id at which a monotonic column has VALUE
-#   gmid::range DEVICE CORNER L_UM               the table's least and greatest gm/Id
-# DEVICE is nfet or pfet (or the kit's model name), CORNER tt, ss or ff. Every lookup outside
-# the table is an error, never a zero.
 
 package provide gmid 1.0
 
@@ -14,6 +8,7 @@ namespace eval gmid {
     variable cache [dict create]
 }
 
+# nfet or pfet, also from the kit's model name
 proc gmid::device {name} {
     switch -- $name {
         nfet - sky130_fd_pr__nfet_01v8 { return nfet }
@@ -106,11 +101,13 @@ proc gmid::column_index {column} {
     return $k
 }
 
+# {least greatest} gm/Id of a length
 proc gmid::range {device corner l_um} {
     set rows [rows_at $device $corner $l_um]
     return [list [lindex $rows end 1] [lindex $rows 0 1]]
 }
 
+# COLUMN at a gm/Id, linear between rows of a listed length; outside the table is an error
 proc gmid::at {device corner l_um gm_id column} {
     set rows [rows_at $device $corner $l_um]
     set k [column_index $column]

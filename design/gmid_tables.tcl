@@ -1,10 +1,4 @@
 # gm/Id tables of the kit's 1.8 V devices at the path's corners (make gmid)
-#
-#   tclsh design/gmid_tables.tcl ?-out design/gmid? ?-work build/gmid? ?-step 0.005?
-#
-# One ngspice run a device and corner, with one 1 um device of each length at VDS = VDD/2,
-# VSB = 0, VGS swept from 0 to VDD. The corners and the model files are the ones signoff
-# uses for the path (signoff/cspath.limits.toml, the kit's combined library).
 
 namespace eval gmid_tables {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -58,7 +52,7 @@ proc gmid_tables::corners {limits} {
     return $out
 }
 
-# The model lines signoff writes for a corner.
+# The model lines signoff writes for a corner (the kit's combined library).
 proc gmid_tables::models {corner} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set process [dict get $corner process]

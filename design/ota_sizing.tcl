@@ -1,18 +1,24 @@
 # Hand sizing of the integrator's two-stage OTA from the gm/Id tables (make sizing)
-#
-#   tclsh design/ota_sizing.tcl ?-out design/sizes/ota.tcl? ?-markdown? ?-key value ...?
-#
-# Any input of ota_sizing::defaults can be given as -key value. It prints name = value
-# lines and the corner table, writes the sizes file, and fails when a target is missed.
 
 source [file join [file dirname [file normalize [info script]]] gmid.tcl]
+source [file join [file dirname [file normalize [info script]]] gmid_tables.tcl]
 
 namespace eval ota_sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable command "tclsh design/ota_sizing.tcl (make sizing)"
-    variable corners {tt ss ff}
-    variable cap_corner {tt nom ss high ff low}
-    variable temp_c {tt 27 ss 85 ff 0}
+    # the path's corners, as signoff runs them
+    variable corners {}
+    variable cap_corner {}
+    variable temp_c {}
+    variable vdd_v {}
+    foreach c [gmid_tables::corners [file join $root signoff cspath.limits.toml]] {
+        set name [dict get $c name]
+        lappend corners $name
+        dict set cap_corner $name [expr {[dict exists $c cap] ? [dict get $c cap] : "nom"}]
+        dict set temp_c $name [dict get $c temp]
+        dict set vdd_v $name [dict get $c vdd]
+    }
+    unset c name
 
     variable defaults {
         vcm_v 0.9
@@ -70,6 +76,7 @@ proc ota_sizing::slurp {path} {
     return $text
 }
 
+# -key value over the defaults, plus -out FILE (- for none) and -markdown
 proc ota_sizing::options {argv} {
     variable defaults
     set o $defaults
@@ -454,7 +461,7 @@ proc ota_sizing::corner_figures {o devices corner cc_nom_f} {
     lassign [dict get $o startup_ratio] r_diode r_copy
     set bias [dict get $p bias]
     set diode [dict get $p cmfb_vcm]
-    set vdd [dict get {tt 1.8 ss 1.62 ff 1.98} $corner]
+    set vdd [dict get $::ota_sizing::vdd_v $corner]
     set lambda_n [expr {[dict get $bias gds] / ([dict get $o i_tail_ua] * 1e-6)}]
     set lambda_p [expr {[dict get $diode gds] / ([dict get $o i_cmfb_ua] * 1e-6)}]
     set su_sink [expr {1 + $lambda_n * ($vdd / 2 - [dict get $bias vgs])}]
