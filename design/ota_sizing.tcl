@@ -64,9 +64,9 @@ namespace eval ota_sizing {
     variable gm_output_f 10e-15
     variable finger_w 1.0
     variable k_boltzmann 1.380649e-23
-    # channel thermal-noise factor taken for every device (2/3 in strong inversion, about
-    # n/2 in weak inversion, which is close to it in this kit)
-    variable gamma 0.6667
+    # channel noise 4kT gamma gm for every device: the kit's models give about 1.6 x 2qI in
+    # weak inversion (the design review's exploratory runs), gamma = 1.6 n / 2, about 1.0
+    variable gamma 1.0
 }
 
 proc ota_sizing::slurp {path} {

@@ -8,11 +8,11 @@ set ota_sizes {
     pm_deg_corner ff
     swing_diff_v 1.125
     swing_diff_v_corner ss
-    noise_in_nv_rthz 33.2
+    noise_in_nv_rthz 40.66
     noise_in_nv_rthz_corner ss
     offset_sigma_mv 2.75
     offset_sigma_mv_corner ff
-    noise_held_uv_rms 119.8
+    noise_held_uv_rms 146.7
     noise_held_uv_rms_corner ss
     current_ua 53.69
     bias_in_ua 1.00
@@ -25,21 +25,21 @@ set ota_sizes {
     gbw_mhz_tt 10.3
     pm_deg_tt 66.99
     swing_diff_v_tt 1.150
-    noise_in_nv_rthz_tt 29.03
+    noise_in_nv_rthz_tt 35.55
     offset_sigma_mv_tt 2.72
     current_ua_tt 53.60
     gain_db_ss 76.23
     gbw_mhz_ss 8.289
     pm_deg_ss 68.39
     swing_diff_v_ss 1.125
-    noise_in_nv_rthz_ss 33.2
+    noise_in_nv_rthz_ss 40.66
     offset_sigma_mv_ss 2.70
     current_ua_ss 53.58
     gain_db_ff 77.45
     gbw_mhz_ff 12.19
     pm_deg_ff 65.39
     swing_diff_v_ff 1.164
-    noise_in_nv_rthz_ff 27.18
+    noise_in_nv_rthz_ff 33.29
     offset_sigma_mv_ff 2.75
     current_ua_ff 53.69
     device {
