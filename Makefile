@@ -8,9 +8,9 @@ BENCH_SPICE := $(patsubst xschem/%.sch,build/benches/%.spice,$(BENCH_SCH))
 CONFIGS := primitives cspath regfile
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps lock cells cell benches timing views update-views test signoff characterise clean
+.PHONY: all deps lock cells cell benches timing gmid sizing views update-views test signoff characterise clean
 
-all: cells benches timing
+all: cells benches timing gmid sizing
 
 # Tools the project needs (installs what apt or pip can give, fails naming the rest)
 deps:
@@ -50,12 +50,23 @@ timing:
 	@mkdir -p build/timing
 	tclsh design/frame_timing.tcl -out build/timing
 
+# gm/Id tables of the kit's devices at the path's corners (committed; rebuilt when the
+# generator or the corners change, a few seconds of ngspice).
+GMID_TABLES := $(foreach d,nfet pfet,$(foreach c,tt ss ff,design/gmid/$(d)_$(c).tsv))
+gmid: $(GMID_TABLES)
+$(GMID_TABLES) &: design/gmid_tables.tcl signoff/cspath.limits.toml
+	tclsh design/gmid_tables.tcl
+
+# Hand sizing of the path's blocks, one script a line (each writes its design/sizes/ file).
+sizing: gmid
+	tclsh design/ota_sizing.tcl
+
 # Fresh symbols and netlists into views/, which is committed and compared with the next build
 update-views: cells
 	rsync -r --delete build/views/xschem/ views/xschem/
 	rsync -r --delete build/views/spice/ views/spice/
 
-test: deps cells benches timing
+test: deps cells benches timing gmid sizing
 	tclsh tests/all.tcl
 
 # Each configuration is signed off whole and its spec table printed, then come the open items

@@ -145,9 +145,10 @@ Second review: the path, before it is built
      - breaks every path row
      - A start-up device that conducts only while the output common mode is low. Every path
        bench starts from VDD ramped from 0 V with every capacitor discharged.
-     - the OTA start-up bench; the integ bench's ramp start; ``design/ota_sizing.tcl`` sizes
-       the device
-     - not built
+     - ``tests/ota_sizing.test`` ota-startup-* (the sized devices, flat, return to VCM from
+       the latched state at tt, ss and ff) and ota-startup-removed-* (a copy without the
+       device stays latched); the OTA start-up bench; the integ bench's ramp start
+     - sized, schematic bench not built
    * - S2
      - The plan weighted the integrator's output noise by the current weight
        \|Tc·sinc(πfTc)\|², which gives V²·s², so 2 mV rms of noise reads −100 dB.
