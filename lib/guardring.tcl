@@ -1,72 +1,105 @@
-# bpk::guardring: a closed tap ring around an inner box, li and metal1 strapped over it.
-#
-#   -type ptap   p-tap ring in the substrate (port VSS)
-#   -type ntap   n-tap ring in an n-well ring (port VDD)
-#   -dnw 1       with -type ntap: deep n-well under the ring and the box it encloses, the
-#                n-well ring overlapping the deep n-well's edge (nwell.5a), so the inside is
-#                an isolated p-well
-#   -w -h        the inner box: the clear area inside the ring (inside the n-well for ntap)
-#   -width       the tap's width
-#
-# The ring's lower left corner is at (0, 0); the inner box starts at (ring, ring) where
-# ring is the returned ring_um; the tap's outer edge is at tap_um. Contacts run along each side; the corners stay uncut so the
-# side contacts keep their spacing.
+# Guard rings: a closed p-tap or n-tap ring, li and metal1 strapped, and its fixture
 
+# bpk::guardring CELL ?-type ptap|ntap? ?-dnw 0|1? ?-w? ?-h? ?-width?
+# The ring's lower left corner is at (0, 0) and the inner box (-w x -h, the clear area
+# inside the ring, inside the n-well for ntap) starts at (ring_um, ring_um). With -dnw 1
+# the ring sits over deep n-well and the inside is an isolated p-well.
 proc bpk::guardring {cellname args} {
-    set o [bpk::options bpk::guardring {
+    set o [bpk::guardring::options bpk::guardring $args]
+    bpk::begin $cellname
+    set g [bpk::guardring::draw $o]
+    bpk::finish
+
+    set net [dict get $g net]
+    set gen "lib/guardring.tcl (bpk::guardring)"
+    set about [bpk::guardring::about $o]
+    set spice [bpk::write_spice $cellname [list $net] {} $gen $about]
+    set sym [bpk::write_sym $cellname [list $net] $gen $about]
+    return [dict merge [bpk::guardring::result $g] \
+        [dict create cell $cellname ports [list $net] spice $spice sym $sym]]
+}
+
+namespace eval bpk::guardring {}
+
+proc bpk::guardring::spec {} {
+    return {
         {type  enum ptap {ptap ntap}}
         {w     len  5.0  1}
         {h     len  5.0  1}
         {width len  0.34 0}
         {dnw   bool 0}
-    } $args]
+    }
+}
+
+# Options of a ring, checked against the kit's rules
+proc bpk::guardring::options {gen arglist {extra {}}} {
+    set o [bpk::options $gen [concat [bpk::guardring::spec] $extra] $arglist]
     set type [dict get $o type]
     set tw [dict get $o width]
-    set cw [bpk::rules::get contact_width]
-    set dce [bpk::rules::get diffc_encl_one]
     # a contact fits across the tap with its enclosure
-    set tw_min [expr {$cw + 2 * $dce}]
-    bpk::check_range "bpk::guardring: -width" $tw $tw_min "" um
+    set tw_min [expr {[bpk::rules::get contact_width] + 2 * [bpk::rules::get diffc_encl_one]}]
+    bpk::check_range "$gen: -width" $tw $tw_min "" um
     if {[dict get $o dnw] && $type ne "ntap"} {
-        error "bpk::guardring: -dnw: a deep n-well ring needs -type ntap"
+        error "$gen: -dnw: a deep n-well ring needs -type ntap"
     }
-    # the inner box is a hole in the ring: it keeps the ring's own spacing across
-    set hole_min [expr {$type eq "ntap" ? [bpk::rules::get nwell_space] : [bpk::rules::get diff_space]}]
+    # the inner box is a hole in the ring and keeps the ring's own spacing across
+    set hole_min [expr {$type eq "ntap" ? "nwell_space" : "diff_space"}]
     foreach d {w h} {
-        bpk::check_range "bpk::guardring: -$d" [dict get $o $d] $hole_min "" um
+        bpk::check_range "$gen: -$d" [dict get $o $d] $hole_min "" um
     }
+    # The metal1 strap leaves a hole as large as the tap's inner edge, and the kit's
+    # KLayout deck flags a small one (Magic checks it only through CIF).
+    set well_in [lindex [bpk::guardring::well $o] 1]
+    set hole_w [expr {[dict get $o w] + 2 * $well_in}]
+    set hole_h [expr {[dict get $o h] + 2 * $well_in}]
+    set area [expr {wide($hole_w) * $hole_h}]
+    set min_area [bpk::rules::get m1_hole_area]
+    if {$area < $min_area} {
+        error [format "%s: -w -h: the metal1 hole inside the ring is %.4f um2 (%s x %s um), below the minimum %.4f um2 (%s)" \
+            $gen [expr {$area / 1e6}] [bpk::nm_to_um $hole_w] [bpk::nm_to_um $hole_h] \
+            [expr {$min_area / 1e6}] [bpk::rules::where m1_hole_area]]
+    }
+    return $o
+}
+
+# The n-well ring around an n-tap: {well_out well_in}, its overhang outside and inside the
+# tap. It encloses the tap, is at least the n-well's width, and with deep n-well it takes the
+# n-well's overlap on both sides of the deep n-well's edge (nwell.5a). Zero for a p-tap.
+proc bpk::guardring::well {o} {
+    if {[dict get $o type] ne "ntap"} { return {0 0} }
+    set tw [dict get $o width]
+    set nw_width [expr {max($tw + 2 * [bpk::rules::get nwell_ntap_encl], [bpk::rules::get nwell_width])}]
+    if {[dict get $o dnw]} {
+        set need [expr {[bpk::rules::get nwell_dnwell_encl_out] + [bpk::rules::get nwell_dnwell_encl_in]}]
+        set nw_width [expr {max($nw_width, $need)}]
+    }
+    # the tap sits in the middle of the well ring
+    set well_in [bpk::snap_up [expr {($nw_width - $tw) / 2}]]
+    return [list [expr {$nw_width - $tw - $well_in}] $well_in]
+}
+
+# Draw the ring in the open cell, its lower left corner at (0, 0), and label its net on
+# metal1 along the bottom side. Returns the geometry (nm): net ring t0 tw ti W H, where t0
+# is the tap's outer edge, ti its inner edge and ring the inner box's offset.
+proc bpk::guardring::draw {o} {
+    set type [dict get $o type]
+    set tw [dict get $o width]
     set w [dict get $o w]
     set h [dict get $o h]
+    set cw [bpk::rules::get contact_width]
+    lassign [bpk::guardring::well $o] well_out well_in
+    set ring [expr {$well_out + $tw + $well_in}]
 
-    # the well ring around an n-tap: its enclosure of the tap, at least the n-well's width,
-    # and with deep n-well the overlap on both sides of the deep n-well's edge
-    set nwe [bpk::rules::get nwell_ntap_encl]
-    set ring $tw
-    set well_out 0
-    set well_in 0
-    if {$type eq "ntap"} {
-        set nw_width [expr {max($tw + 2 * $nwe, [bpk::rules::get nwell_width])}]
-        if {[dict get $o dnw]} {
-            set need [expr {[bpk::rules::get nwell_dnwell_encl_out] + [bpk::rules::get nwell_dnwell_encl_in]}]
-            set nw_width [expr {max($nw_width, $need)}]
-        }
-        # the tap sits in the middle of the well ring
-        set well_in [bpk::snap_up [expr {($nw_width - $tw) / 2}]]
-        set well_out [expr {$nw_width - $tw - $well_in}]
-        set ring [expr {$well_out + $tw + $well_in}]
-    }
-
-    # ---- place (nm): outer edge of the ring at 0, inner box from ring to ring + w, h
+    # place: outer edge at 0, inner box from ring to ring + w, h
     set W [expr {2 * $ring + $w}]
     set H [expr {2 * $ring + $h}]
     set t0 $well_out
     set tx1 [expr {$W - $well_out}]
     set ty1 [expr {$H - $well_out}]
 
-    bpk::begin $cellname
+    # tap, four sides
     set diff [expr {$type eq "ptap" ? "psd" : "nsd"}]
     set cont [expr {$type eq "ptap" ? "psc" : "nsc"}]
-    # ---- the tap ring: four sides
     set sides [list \
         [list $t0 $t0 $tx1 [expr {$t0 + $tw}]] \
         [list $t0 [expr {$ty1 - $tw}] $tx1 $ty1] \
@@ -77,7 +110,9 @@ proc bpk::guardring {cellname args} {
         bpk::paint li {*}$s
         bpk::paint m1 {*}$s
     }
-    # ---- contacts and mcon along each side, corners left uncut
+
+    # Contacts run along each side and leave the corners uncut, so the side contacts keep
+    # their spacing.
     set along [bpk::rules::get tapc_encl_one]
     set gap [expr {max([bpk::rules::get contact_space], [bpk::rules::get mcon_space])}]
     set c0 [bpk::snap_down [expr {$t0 + ($tw - $cw) / 2}]]
@@ -95,7 +130,8 @@ proc bpk::guardring {cellname args} {
         bpk::paint $cont {*}$c
         bpk::paint mcon {*}$c
     }
-    # ---- wells
+
+    # wells
     if {$type eq "ntap"} {
         set wring [list [list 0 0 $W $ring] [list 0 [expr {$H - $ring}] $W $H] \
             [list 0 0 $ring $H] [list [expr {$W - $ring}] 0 $W $H]]
@@ -105,16 +141,132 @@ proc bpk::guardring {cellname args} {
             bpk::paint dnwell $dout $dout [expr {$W - $dout}] [expr {$H - $dout}]
         }
     }
-    # ---- label the ring's net on metal1, on the bottom side
+
     set net [expr {$type eq "ptap" ? "VSS" : "VDD"}]
     bpk::pin $net m1 $t0 $t0 $tx1 [expr {$t0 + $tw}]
+    return [dict create net $net ring $ring t0 $t0 tw $tw ti [expr {$t0 + $tw}] W $W H $H]
+}
+
+proc bpk::guardring::about {o} {
+    set type [dict get $o type]
+    set kind [expr {$type eq "ptap" ? "p-tap ring" : ([dict get $o dnw] ? "n-tap ring over deep n-well" : "n-tap ring in n-well")}]
+    return "$kind around a [bpk::nm_to_um [dict get $o w]] x [bpk::nm_to_um [dict get $o h]] um box, tap [bpk::nm_to_um [dict get $o width]] um wide"
+}
+
+proc bpk::guardring::result {g} {
+    return [dict create ring_um [bpk::nm_to_um [dict get $g ring]] tap_um [bpk::nm_to_um [dict get $g t0]] \
+        width_um [bpk::nm_to_um [dict get $g W]] height_um [bpk::nm_to_um [dict get $g H]]]
+}
+
+# bpk::guardring_fixture CELL ?ring options? ?-fw? ?-fl?
+# The ring as a designer uses it: a p-tap ring round an NMOS whose source and body are
+# the ring (VSS); an n-tap ring with its n-well filled round a PMOS whose source and body
+# are the ring (VDD); over deep n-well, an NMOS in the isolated p-well with its own p-tap
+# (VSS). The ring is drawn as bpk::guardring draws it, in the same frame; drain (D) and gate
+# (G) leave the ring on metal2, D below and G above; over deep n-well the drain is the
+# ring's VDD (a follower). Ports: VSS D G (p-tap), VDD D G (n-tap), VDD G VSS (deep n-well).
+proc bpk::guardring_fixture {cellname args} {
+    set gen bpk::guardring_fixture
+    set o [bpk::guardring::options $gen $args {
+        {fw len 0.42 fet_width_min}
+        {fl len 0.15 poly_width}
+    }]
+    set type [dict get $o type]
+    set dnw [dict get $o dnw]
+    set fw [dict get $o fw]
+    set fl [dict get $o fl]
+    set mos [expr {$type eq "ntap" && !$dnw ? "p" : "n"}]
+    set rules [bpk::mos_floorplan_rules $mos]
+    dict with rules {}
+    set ds [bpk::rules::get diff_space]
+    set pge [bpk::rules::get poly_gate_ext]
+    lassign [bpk::row_pitch $fl] strip pitch
+    set row_w [expr {2 * $strip + $fl}]
+    set half [expr {$via / 2}]
+
+    bpk::begin $cellname
+    set g [bpk::guardring::draw $o]
+    dict with g {}
+
+    # the device's diffusion: clear of the tap (and of the well ring over deep n-well),
+    # inside the inner box
+    set clear [expr {max($ds, $pge + [bpk::rules::get poly_tap_space])}]
+    set x_d [expr {max($ring, $ti + $clear)}]
+    set y_d $x_d
+    if {$dnw} {
+        set x_d [expr {$ring + [bpk::rules::get ndiff_nwell_space]}]
+        # the isolated p-well's tap below the device
+        set b0 [expr {$ring + [bpk::rules::get ptap_nwell_space]}]
+        set b1 [expr {$b0 + $rail_h}]
+        set y_d [expr {max($b1 + $ds, $ring + [bpk::rules::get ndiff_nwell_space])}]
+    }
+    if {$type eq "ntap" && !$dnw} {
+        # one n-well: the ring's and the PMOS's
+        bpk::paint nwell 0 0 $W $H
+    }
+    set row [bpk::mos_row -type $mos -w $fw -l $fl -x $x_d -y $y_d -flip 0 \
+        -strips {S D} -gates {G} -buses {}]
+    set s_mid [dict get $row stub_x S]
+    set d_mid [dict get $row stub_x D]
+    set g_mid [dict get $row gate_x G]
+    set pc_lo [expr {$y_d + [dict get $row pc_lo]}]
+    set pc_hi [expr {$y_d + [dict get $row pc_hi]}]
+
+    # gate: a via1 just above its contact, metal2 up and out of the ring
+    set gv0 $pc_hi
+    set gv1 [expr {$gv0 + $via}]
+    if {$gv1 + $m1v + $m1s > $H - $ti} {
+        error "$gen: -h: [bpk::nm_to_um [dict get $o h]] um leaves no room for the device and its gate contact inside the ring"
+    }
+    bpk::paint m1 [expr {$g_mid - $half}] [expr {$pc_lo - [bpk::rules::get m1_mcon_encl]}] \
+        [expr {$g_mid + $half}] [expr {$gv1 + $m1v}]
+    bpk::via1 [expr {$g_mid - $half}] $gv0 [expr {$g_mid + $half}] $gv1
+    set out [expr {$via + 2 * $m2v}]
+    set g_top [expr {$H + $out}]
+    bpk::paint m2 [expr {$g_mid - $half}] [expr {$gv0 - $m2v}] [expr {$g_mid + $half}] $g_top
+
+    # drain: a via1 on its strip, metal2 down and out; over deep n-well, metal1 across to
+    # the ring, so that a device terminal sits on the ring's net
+    set dv0 [bpk::snap_down [expr {$y_d + ($fw - $via) / 2}]]
+    set dv1 [expr {$dv0 + $via}]
+    set d_bot [expr {-$out}]
+    if {$dnw} {
+        bpk::paint m1 $d_mid $dv0 [expr {$W - $ti}] $dv1
+    } else {
+        bpk::paint m1 [expr {$d_mid - $half}] [expr {$dv0 - $m1v}] [expr {$d_mid + $half}] [expr {$dv1 + $m1v}]
+        bpk::via1 [expr {$d_mid - $half}] $dv0 [expr {$d_mid + $half}] $dv1
+        bpk::paint m2 [expr {$d_mid - $half}] $d_bot [expr {$d_mid + $half}] [expr {$dv1 + $m2v}]
+    }
+
+    # source: metal1 down onto the ring, or onto the isolated p-well's tap
+    if {$dnw} {
+        bpk::tap_strip ptap $x_d $b0 [expr {$x_d + $row_w}] $b1
+        bpk::paint m1 [expr {$s_mid - $half}] $b0 [expr {$s_mid + $half}] [expr {$y_d + $fw / 2}]
+    } else {
+        bpk::paint m1 [expr {$s_mid - $half}] $t0 [expr {$s_mid + $half}] [expr {$y_d + $fw / 2}]
+    }
+
+    # ports
+    set ports [list $net]
+    if {!$dnw} {
+        bpk::pin D m2 [expr {$d_mid - $half}] $d_bot [expr {$d_mid + $half}] [expr {$d_bot + $out}]
+        lappend ports D
+    }
+    bpk::pin G m2 [expr {$g_mid - $half}] [expr {$g_top - $out}] [expr {$g_mid + $half}] $g_top
+    lappend ports G
+    if {$dnw} {
+        bpk::pin VSS m1 $x_d $b0 [expr {$x_d + $row_w}] $b1
+        lappend ports VSS
+    }
     bpk::finish
 
-    set gen "lib/guardring.tcl (bpk::guardring)"
-    set kind [expr {$type eq "ptap" ? "p-tap ring" : ([dict get $o dnw] ? "n-tap ring over deep n-well" : "n-tap ring in n-well")}]
-    set about "$kind around a [bpk::nm_to_um $w] x [bpk::nm_to_um $h] um box, tap [bpk::nm_to_um $tw] um wide"
-    set spice [bpk::write_spice $cellname [list $net] {} $gen $about]
-    set sym [bpk::write_sym $cellname [list $net] $gen $about]
-    return [dict create cell $cellname ports [list $net] spice $spice sym $sym \
-        ring_um [bpk::nm_to_um $ring] tap_um [bpk::nm_to_um $t0] width_um [bpk::nm_to_um $W] height_um [bpk::nm_to_um $H]]
+    set body [expr {$mos eq "p" ? "VDD" : "VSS"}]
+    set drain [expr {$dnw ? "VDD" : "D"}]
+    set lines [list [bpk::mos_line M $drain G $body $body $mos $fw $fl 1]]
+    set file "lib/guardring.tcl (bpk::guardring_fixture)"
+    set about "[bpk::guardring::about $o], round a [expr {$mos eq "p" ? "PMOS" : "NMOS"}] [bpk::nm_to_um $fw]/[bpk::nm_to_um $fl] um"
+    set spice [bpk::write_spice $cellname $ports $lines $file $about]
+    set sym [bpk::write_sym $cellname $ports $file $about]
+    return [dict merge [bpk::guardring::result $g] \
+        [dict create cell $cellname ports $ports spice $spice sym $sym]]
 }

@@ -95,6 +95,23 @@ namespace eval bpk::rules {
         mim_plate_space        1200  {capm.2b: bottom plates (MiM cap grown by capm.3) apart, the kit's KLayout deck}
         mim_length_max         20000 {capm.6: MiM cap length or width at most 20 um, the kit's KLayout deck}
     }
+
+    # guard rings and shielded routes
+    variable named_rings {
+        m1_hole_area           140000 {met1.7: metal1 hole area (um2 x 1e6), checked by Magic only through CIF}
+    }
+    # wide-metal spacing: the width past which it applies, then the spacing (second number)
+    #   name            statement    rule id    text      which number
+    variable from_tech_wide {
+        m1_wide_width   widespacing  met1.3b    {allm1}   0
+        m1_wide_space   widespacing  met1.3b    {allm1}   1
+        m2_wide_width   widespacing  met2.3b    {allm2}   0
+        m2_wide_space   widespacing  met2.3b    {allm2}   1
+        m3_wide_width   widespacing  met3.3d    {allm3}   0
+        m3_wide_space   widespacing  met3.3d    {allm3}   1
+        m4_wide_width   widespacing  met4.5b    {allm4}   0
+        m4_wide_space   widespacing  met4.5b    {allm4}   1
+    }
 }
 
 # Read the rules of KIT from its Magic technology file. Fails, naming the kit and the file,
@@ -141,6 +158,26 @@ proc bpk::rules::load {{kitname sky130A}} {
     foreach {name v why} $named {
         dict set value $name $v
         dict set source $name $why
+    }
+    variable named_rings
+    variable from_tech_wide
+    foreach {name v why} $named_rings {
+        dict set value $name $v
+        dict set source $name $why
+    }
+    foreach {name kind id needle nth} $from_tech_wide {
+        set found ""
+        foreach st $statements {
+            if {[lindex $st 0] ne $kind || [string first "($id" $st] < 0 || [string first $needle $st] < 0} continue
+            set numbers [lmap word [lrange $st 1 end] {expr {[string is integer -strict $word] ? $word : [continue]}}]
+            set found [lindex $numbers $nth]
+            if {$found ne ""} break
+        }
+        if {$found eq ""} {
+            error "kit '$kitname': rule $name ($kind $id) not found in $techfile"
+        }
+        dict set value $name $found
+        dict set source $name "$kind ($id) in the kit's Magic technology file"
     }
     set kit $kitname
 }

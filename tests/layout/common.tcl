@@ -1,4 +1,4 @@
-# Shared helpers of the layout tests (run inside Magic by tests/all.tcl).
+# Shared helpers of the layout tests (run inside Magic by tests/all.tcl)
 package require tcltest 2
 namespace import -force ::tcltest::*
 
@@ -127,9 +127,10 @@ proc bpk_test::cleanup_trials {name} {
 
 # Rectangles (nm) of the given Magic LAYERS in a built cell's .mag file. Magic writes
 # 'magscale 1 2' (5 nm units) when it needs half-lambda, and lambda (10 nm) units when not.
-proc bpk_test::mag_rects {cell layers} {
+proc bpk_test::mag_rects {cell layers {dir ""}} {
     variable root
-    set text [bpk_test::slurp [file join $root build mag $cell.mag]]
+    if {$dir eq ""} { set dir [file join $root build mag] }
+    set text [bpk_test::slurp [file join $dir $cell.mag]]
     set unit 10
     if {[regexp -line {^magscale\s+(\d+)\s+(\d+)} $text -> num den]} {
         set unit [expr {10 * $num / $den}]
@@ -143,4 +144,181 @@ proc bpk_test::mag_rects {cell layers} {
         }
     }
     return $rects
+}
+
+# .mag units in nm: 5 with 'magscale 1 2', else 10
+proc bpk_test::mag_unit {text} {
+    if {[regexp -line {^magscale\s+(\d+)\s+(\d+)} $text -> num den]} { return [expr {10 * $num / $den}] }
+    return 10
+}
+
+# Labels of a .mag file as {name layer x0 y0 x1 y1} (nm)
+proc bpk_test::mag_labels {file} {
+    set text [bpk_test::slurp $file]
+    set unit [bpk_test::mag_unit $text]
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^[rf]label\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\S+\s+(\S+)$} $line -> l x0 y0 x1 y1 name]} {
+            lappend out [list $name $l [expr {$x0 * $unit}] [expr {$y0 * $unit}] [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
+        }
+    }
+    return $out
+}
+
+# Connected pieces of the given layers' rectangles: a list of rect lists. Rectangles join
+# when they overlap or share an edge; a shared corner does not join.
+proc bpk_test::pieces {rects} {
+    set n [llength $rects]
+    for {set i 0} {$i < $n} {incr i} { set up($i) $i }
+    set find {{i} {
+        upvar up up
+        while {$up($i) != $i} { set up($i) $up($up($i)); set i $up($i) }
+        return $i
+    }}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rects $i] ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $rects $j] bx0 by0 bx1 by1
+            set ox [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+            set oy [expr {min($ay1, $by1) - max($ay0, $by0)}]
+            if {($ox >= 0 && $oy > 0) || ($ox > 0 && $oy >= 0)} {
+                set a [apply $find $i]; set b [apply $find $j]
+                if {$a != $b} { set up($a) $b }
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $n} {incr i} { dict lappend groups [apply $find $i] [lindex $rects $i] }
+    return [dict values $groups]
+}
+
+# ---------------------------------------------------------------- seeded faults
+
+# A fault case of tests/cases: a dict with cell, fixture and ops ({label NAME LAYER X Y DX DY}
+# or {cut LAYER X0 Y0 X1 Y1 XA XB}, um in the cell's own frame). Fails on a missing file,
+# an unknown keyword or a missing key.
+proc bpk_test::fault_case {id} {
+    variable root
+    set file [file join $root tests cases fault_$id.txt]
+    if {![file exists $file]} { error "fault case $id: no file $file" }
+    set c [dict create ops {}]
+    foreach line [split [bpk_test::slurp $file] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set rest [lrange $words 1 end]
+        switch -- [lindex $words 0] {
+            cell - fixture { dict set c [lindex $words 0] [lindex $rest 0] }
+            label {
+                if {[llength $rest] != 6} { error "fault case $id: '$line': label NAME LAYER X Y DX DY" }
+                dict lappend c ops [concat label $rest]
+            }
+            cut {
+                if {[llength $rest] != 7} { error "fault case $id: '$line': cut LAYER X0 Y0 X1 Y1 XA XB" }
+                dict lappend c ops [concat cut $rest]
+            }
+            default { error "fault case $id: unknown line '$line'" }
+        }
+    }
+    foreach key {cell fixture} {
+        if {![dict exists $c $key]} { error "fault case $id: no '$key' line" }
+    }
+    if {![llength [dict get $c ops]]} { error "fault case $id: no change" }
+    return $c
+}
+
+proc bpk_test::um {text} {
+    if {![string is double -strict $text]} { error "'$text' is not a number (um)" }
+    return [expr {round($text * 1000)}]
+}
+
+# Apply the fault case ID to a copy of the built CELL, in build/tests/faults/ID/CELL.
+# Returns that folder; it holds mag/CELL.mag and gds/CELL.gds. Fails when a change does not
+# find what it changes (a label not at its place, no shape to cut).
+proc bpk_test::fault_copy {id cell} {
+    variable root
+    set c [bpk_test::fault_case $id]
+    set dir [file join $root build tests faults $id $cell]
+    file delete -force $dir
+    file mkdir [file join $dir mag] [file join $dir gds]
+    file copy [file join $root build mag $cell.mag] [file join $dir mag $cell.mag]
+    set labels [bpk_test::mag_labels [file join $dir mag $cell.mag]]
+    set here [pwd]
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} { cellname delete $cell -noprompt }
+    cd [file join $dir mag]
+    load $cell -silent
+    set status [catch {
+        foreach op [dict get $c ops] {
+            switch -- [lindex $op 0] {
+                label {
+                    lassign $op - name layer x y dx dy
+                    set x [bpk_test::um $x]; set y [bpk_test::um $y]
+                    set hit ""
+                    foreach l $labels {
+                        lassign $l n ly x0 y0 x1 y1
+                        if {$n eq $name && $ly eq $layer && abs(($x0 + $x1) / 2.0 - $x) <= 1 && abs(($y0 + $y1) / 2.0 - $y) <= 1} {
+                            set hit $l
+                        }
+                    }
+                    if {$hit eq ""} { error "fault $id: no $layer label $name at ($x, $y) nm in $cell" }
+                    bpk::box_nm {*}[lrange $hit 2 5]
+                    select area label
+                    foreach {d dir_neg dir_pos} [list [bpk_test::um $dx] left right [bpk_test::um $dy] down up] {
+                        if {$d < 0} { move $dir_neg [bpk::nm_to_um [expr {-$d}]]um }
+                        if {$d > 0} { move $dir_pos [bpk::nm_to_um $d]um }
+                    }
+                    select clear
+                }
+                cut {
+                    lassign $op - layer x0 y0 x1 y1 xa xb
+                    lassign [lmap v [list $x0 $y0 $x1 $y1 $xa $xb] {bpk_test::um $v}] x0 y0 x1 y1 xa xb
+                    # the cut lies wholly on the layer (tiles of one layer never overlap)
+                    set covered 0
+                    foreach r [bpk_test::mag_rects $cell [list $layer] [file join $dir mag]] {
+                        lassign $r a b cc d
+                        set ox [expr {min($cc, $xb) - max($a, $xa)}]
+                        set oy [expr {min($d, $y1) - max($b, $y0)}]
+                        if {$ox > 0 && $oy > 0} { incr covered [expr {$ox * $oy}] }
+                    }
+                    if {$covered != ($xb - $xa) * ($y1 - $y0)} {
+                        error "fault $id: $cell has no $layer over the whole cut from x = $xa to $xb nm, y = $y0 to $y1 nm"
+                    }
+                    bpk::erase $layer $xa $y0 $xb $y1
+                }
+            }
+        }
+        select top cell
+        save $cell
+        gds nodatestamp yes
+        gds write [file join $dir gds $cell.gds]
+    } msg]
+    cd $here
+    cellname delete $cell -noprompt
+    if {$status} { error $msg }
+    return $dir
+}
+
+# signoff's lvs on FIXTURE's layout from DIR (gds/FIXTURE.gds) against its netlist, in a
+# configuration of its own under build/tests/lvs. Returns PASS or FAIL and the lvs lines.
+proc bpk_test::signoff_lvs {name fixture dir} {
+    variable root
+    set cfgdir [file join $root build tests lvs]
+    file mkdir $cfgdir
+    set cfg [file join $cfgdir $name.toml]
+    set rel [string range $dir [string length $root/] end]
+    set f [open $cfg w]
+    puts $f "include = \"signoff/primitives.limits.toml\""
+    puts $f "\[library\]"
+    puts $f "cells = \[\"$fixture\"\]"
+    puts $f "layout = \"$rel/gds/{cell}.gds\""
+    puts $f "schematic = \"build/views/spice/{cell}.spice\""
+    close $f
+    set here [pwd]
+    cd $root
+    catch {exec signoff run [string range $cfg [string length $root/] end] --only lvs 2>@1} out
+    cd $here
+    if {![regexp -line {^(PASS|FAIL)\s+lvs\s} $out -> verdict]} {
+        error "signoff lvs on $fixture ($name): no lvs line in its output:\n$out"
+    }
+    return $verdict
 }
