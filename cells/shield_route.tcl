@@ -22,3 +22,8 @@ bpk::cells::add shield_xtalk_m2pl_w0p2_s0p2_100um     bpk::shield_xtalk -layer m
     -width 0.2 -space 0.2 -swidth 0.34 -tie 20 -length 100 \
     -loadw 15.625 -loadl 15.625 -loadunits 2
 dict set bpk::cells::role xtalk_fixture shield_xtalk_m2pl_w0p2_s0p2_100um
+
+# each route with a MiM load on P and on N at both ends: signoff's lvs judges these
+foreach name {shield_route_m2pl_w0p2_s0p2_300um_b1 shield_route_m3_w0p3_s0p3_20um_b0 shield_route_m3pl_w0p4_s0p3_800um_b2} {
+    bpk::cells::add ${name}_mim bpk::shield_route_fixture {*}[lrange [dict get $bpk::cells::list $name] 1 end]
+}

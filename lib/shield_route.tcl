@@ -164,10 +164,17 @@ proc bpk::shield::section {gen o {given {}} {extra {}}} {
     set lab [expr {max($w, $sw)}]
     set end_zone [expr {$lab + 2 * $along + $stack_len}]
     # the largest spacing of the layers drawn: bends and separate legs keep it
+    # A plane wider than the wide-metal width takes the wide spacing (met3.3d, met4.5b).
     set space_max [bpk::rules::get ${layer}_space]
+    set space_why "${layer}_space"
     if {[dict get $o planes]} {
         foreach l [list $below $above] {
-            set space_max [expr {max($space_max, [bpk::rules::get ${l}_space])}]
+            set name ${l}_space
+            if {$W >= [bpk::rules::get ${l}_wide_width]} { set name ${l}_wide_space }
+            if {[bpk::rules::get $name] > $space_max} {
+                set space_max [bpk::rules::get $name]
+                set space_why $name
+            }
         }
     }
     dict set o below $below
@@ -184,6 +191,7 @@ proc bpk::shield::section {gen o {given {}} {extra {}}} {
     dict set o lab $lab
     dict set o end_zone $end_zone
     dict set o space_max $space_max
+    dict set o space_why $space_why
     return $o
 }
 
@@ -315,7 +323,7 @@ proc bpk::shield::check_path {gen o pts} {
         }
         if {$n == 1} { set need [expr {max($need, 2 * [dict get $o end_zone])}] }
         if {$L < $need} {
-            error "$gen: -path: segment [expr {$i + 1}] is [bpk::nm_to_um $L] um, below the [bpk::nm_to_um $need] um its bends and end stacks need"
+            error "$gen: -path: segment [expr {$i + 1}] is [bpk::nm_to_um $L] um, below the [bpk::nm_to_um $need] um its bends and end stacks need (bends keep [bpk::rules::where [dict get $o space_why]], [bpk::nm_to_um [dict get $o W]] um wide)"
         }
     }
     set rects {}
@@ -327,7 +335,7 @@ proc bpk::shield::check_path {gen o pts} {
             set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
             set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
             if {max($gx, $gy) < $smax} {
-                error "$gen: -path: segments [expr {$i + 1}] and [expr {$j + 1}] come within [bpk::nm_to_um $smax] um of each other"
+                error "$gen: -path: segments [expr {$i + 1}] and [expr {$j + 1}] come within [bpk::nm_to_um $smax] um of each other ([bpk::rules::where [dict get $o space_why]], [bpk::nm_to_um [dict get $o W]] um wide)"
             }
         }
     }
@@ -490,6 +498,211 @@ proc bpk::shield_route {cellname args} {
     return [dict create cell $cellname ports $ports spice $spice sym $sym \
         length_um [bpk::nm_to_um $total] bends $bends width_um [bpk::nm_to_um [dict get $o W]] \
         points [lmap p $pts {lmap c $p {bpk::nm_to_um $c}}]]
+}
+
+# bpk::shield_route_fixture CELL ?route options? ?-load?
+# The route as it is used: P and N each end on a MiM load at both ends of the path (top plate
+# the wire, bottom plate SHIELD), so that lvs sees a cut or a short anywhere along it. Drawn
+# by the same code as bpk::shield_route, in the same frame; P, N and SHIELD are labelled
+# once, at the path's start (on the route squares where the route labels them).
+proc bpk::shield_route_fixture {cellname args} {
+    set gen bpk::shield_route_fixture
+    set o [bpk::options $gen [list \
+        {path   list {}} \
+        {length len  0 0} \
+        {*}[bpk::shield::section_spec] \
+        {load   len  2.5 mim_width_min mim_length_max}] $args]
+    set o [bpk::shield::section $gen $o [bpk::shield::pick $args {-width -space -swidth}]]
+    set pts [bpk::shield::path_points $gen $o]
+    bpk::shield::check_path $gen $o $pts
+
+    bpk::begin $cellname
+    bpk::shield::draw $o $pts {}
+    set boxes {}
+    foreach end {0 1} {
+        foreach b [bpk::shield::end_loads $o $pts $end] { lappend boxes [concat $b $end] }
+    }
+    bpk::shield::check_loads $gen $o $pts $boxes
+    set layer [dict get $o layer]
+    set lab [dict get $o lab]
+    foreach want {P N SHIELD} {
+        set band [lsearch -exact [dict get $o bands] $want]
+        lassign [lrange [dict get $o bands] $band+1 $band+2] ulo uhi
+        bpk::pin $want $layer {*}[bpk::shield::seg_box $pts 0 0 $lab $ulo $uhi]
+    }
+    bpk::finish
+
+    set total 0
+    for {set i 0} {$i < [llength $pts] - 1} {incr i} { incr total [bpk::shield::seg_len $pts $i] }
+    set bends [expr {[llength $pts] - 2}]
+    set ports {P N SHIELD}
+    set c [bpk::nm_to_um [dict get $o load]]
+    set file "lib/shield_route.tcl (bpk::shield_route_fixture)"
+    set about "shielded pair, [bpk::nm_to_um $total] um with $bends bends; [bpk::shield::about $o]; P and N each end on a $c x $c um MiM load at both ends"
+    set lines [list \
+        "XCP P SHIELD sky130_fd_pr__cap_mim_m3_1 W=$c L=$c MF=1 m=2" \
+        "XCN N SHIELD sky130_fd_pr__cap_mim_m3_1 W=$c L=$c MF=1 m=2"]
+    set spice [bpk::write_spice $cellname $ports $lines $file $about]
+    set sym [bpk::write_sym $cellname $ports $file $about]
+    return [dict create cell $cellname ports $ports spice $spice sym $sym \
+        length_um [bpk::nm_to_um $total] bends $bends width_um [bpk::nm_to_um [dict get $o W]]]
+}
+
+# The loads at one end of the path (END 0: the start, 1: the far end), in a frame of that
+# end: t outward from the path's end, u across as in the route. Each wire lands on a via
+# stack up to metal4 on the side away from its partner, P first, N further out, and a metal4
+# lead runs outward across u to its MiM load beside the route; each load's metal3 bottom
+# plate reaches back beside the route's end onto SHIELD (the shield wire or the metal3
+# plane, or a via2 on a metal2 shield wire without planes). Returns the boxes drawn (nm) as
+# {layer x0 y0 x1 y1 net}, for the clearance check.
+proc bpk::shield::end_loads {o pts end} {
+    set layer [dict get $o layer]
+    set n [expr {[llength $pts] - 1}]
+    if {$end == 0} {
+        set p [lindex $pts 0]
+        set d [bpk::shield::dir [lindex $pts 0] [lindex $pts 1]]
+        set out [list [expr {-[lindex $d 0]}] [expr {-[lindex $d 1]}]]
+    } else {
+        set p [lindex $pts $n]
+        set d [bpk::shield::dir [lindex $pts $n-1] [lindex $pts $n]]
+        set out $d
+    }
+    set nrm [bpk::shield::normal $d]
+    set box [list apply {{p out nrm t0 t1 u0 u1} {
+        set xs {}; set ys {}
+        foreach t [list $t0 $t1] {
+            foreach u [list $u0 $u1] {
+                lappend xs [expr {[lindex $p 0] + $t * [lindex $out 0] + $u * [lindex $nrm 0]}]
+                lappend ys [expr {[lindex $p 1] + $t * [lindex $out 1] + $u * [lindex $nrm 1]}]
+            }
+        }
+        list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+    }} $p $out $nrm]
+
+    # rules
+    set v2 [bpk::rules::get via2_width]
+    set v3 [bpk::rules::get via3_width]
+    set m2v2 [bpk::rules::get m2_via2_encl_one]
+    set m3v2 [bpk::rules::get m3_via2_encl]
+    set m3v3 [bpk::rules::get m3_via3_encl_one]
+    set m4v3 [bpk::rules::get m4_via3_encl]
+    set gap [expr {max([bpk::rules::get via2_space], [bpk::rules::get via3_space])}]
+    set m3e [bpk::rules::get m3_mim_encl]
+    set capm11 [bpk::rules::get mim_m3_space]
+    set lw [dict get $o load]
+    # the farthest any wire end keeps from the route's end: the largest spacing, wide
+    # metal included, plus the largest enclosure
+    set far [dict get $o space_max]
+    foreach l {m2 m3 m4} {
+        set far [expr {max($far, [bpk::rules::get ${l}_space])}]
+        if {[dict get $o W] >= [bpk::rules::get ${l}_wide_width]} {
+            set far [expr {max($far, [bpk::rules::get ${l}_wide_space])}]
+        }
+    }
+    set enc [expr {max($m2v2, $m3v2, $m3v3, $m4v3)}]
+    # the stack along t: via2 then via3 (a metal3 route needs via3 only)
+    if {$layer eq "m2"} {
+        set stack_t [expr {$m2v2 + $v2 + $gap + $v3 + $m3v3}]
+    } else {
+        set stack_t [expr {$m3v3 + $v3 + $m3v3}]
+    }
+    set pitch_t [expr {$stack_t + $far + $enc}]
+    set lab [dict get $o lab]
+    set neck [expr {max($lab, $v2 + 2 * $m2v2)}]
+
+    set drawn {}
+    set paint [list apply {{box layer t0 t1 u0 u1 net} {
+        set r [{*}$box $t0 $t1 $u0 $u1]
+        bpk::paint $layer {*}$r
+        return [list [list $layer {*}$r $net]]
+    }} $box]
+    lassign [dict get $o plane] plo phi
+    foreach {net ulo uhi} [dict get $o bands] {
+        if {$net eq "P"} { set wire(P) [list $ulo $uhi] }
+        if {$net eq "N"} { set wire(N) [list $ulo $uhi] }
+    }
+    set k 0
+    foreach {net sense} {P 1 N -1} {
+        # v runs away from the partner wire: u = sense * v
+        lassign $wire($net) ulo uhi
+        set vin [expr {$sense > 0 ? $ulo : -$uhi}]
+        set vout [expr {$sense > 0 ? $uhi : -$ulo}]
+        set vedge [expr {$sense > 0 ? $phi : -$plo}]
+        set U [list apply {{s v0 v1} {
+            set a [expr {$s * $v0}]; set b [expr {$s * $v1}]
+            list [expr {min($a, $b)}] [expr {max($a, $b)}]
+        }} $sense]
+        set ta [expr {$far + $enc + $k * $pitch_t}]
+        incr k
+        # the wire runs on to its stack
+        lappend drawn {*}[{*}$paint $layer 0 $ta {*}[{*}$U $vin $vout] $net]
+        if {$layer eq "m2"} {
+            # metal2 pad, via2, metal3 island, via3
+            set t2 [expr {$ta + $m2v2}]
+            lappend drawn {*}[{*}$paint m2 $ta [expr {$t2 + $v2 + $m2v2}] {*}[{*}$U $vin [expr {max($vout, $vin + $v2)}]] $net]
+            bpk::paint via2 {*}[{*}$box $t2 [expr {$t2 + $v2}] {*}[{*}$U $vin [expr {$vin + $v2}]]]
+            set t3 [expr {$t2 + $v2 + $gap}]
+            set iv0 [expr {$vin - $m3v2}]
+            set iv1 [expr {$vin + max($v2 + $m3v2, $v3)}]
+            lappend drawn {*}[{*}$paint m3 [expr {$t2 - $m3v2}] [expr {$t3 + $v3 + $m3v3}] {*}[{*}$U $iv0 $iv1] $net]
+        } else {
+            set t3 [expr {$ta + $m3v3}]
+            set iv0 $vin
+            set iv1 [expr {max($vout, $vin + $v3)}]
+            lappend drawn {*}[{*}$paint m3 $ta [expr {$t3 + $v3 + $m3v3}] {*}[{*}$U $iv0 $iv1] $net]
+        }
+        bpk::paint via3 {*}[{*}$box $t3 [expr {$t3 + $v3}] {*}[{*}$U $vin [expr {$vin + $v3}]]]
+        # the load beside the route, capm.11 clear of the wire's own metal3
+        set c0 [expr {max($iv1, $vedge) + $capm11}]
+        set tl0 [expr {$t3 - $m4v3}]
+        set tl1 [expr {$t3 + $v3 + $m4v3}]
+        set tc0 [expr {max(-$neck + $m3e, ($tl0 + $tl1) / 2 - $lw / 2)}]
+        set tc0 [bpk::snap_down $tc0]
+        lassign [{*}$U $c0 [expr {$c0 + $lw}]] cu0 cu1
+        set cap [{*}$box $tc0 [expr {$tc0 + $lw}] $cu0 $cu1]
+        set top [bpk::capmim::unit {*}$cap $m3e]
+        lappend drawn [list m3 {*}[{*}$box [expr {$tc0 - $m3e}] [expr {$tc0 + $lw + $m3e}] \
+            {*}[{*}$U [expr {$c0 - $m3e}] [expr {$c0 + $lw + $m3e}]]] SHIELD]
+        # the metal4 lead from the via3 onto the top plate
+        lappend drawn {*}[{*}$paint m4 $tl0 $tl1 {*}[{*}$U [expr {$vin - $m4v3}] [expr {$c0 + $lw / 2}]] $net]
+        # the bottom plate's neck back beside the route's end, onto SHIELD
+        set nv0 $vedge
+        if {$layer eq "m2" && ![dict get $o planes]} { set nv0 [expr {$vedge - [dict get $o swidth] - $m3v2}] }
+        lappend drawn {*}[{*}$paint m3 [expr {-$neck}] 0 {*}[{*}$U $nv0 [expr {$c0 + $lw / 2}]] SHIELD]
+        if {$tc0 > 0} {
+            # on out to a load that starts past the route's end, clear of the wire's stack
+            lappend drawn {*}[{*}$paint m3 0 $tc0 {*}[{*}$U [expr {max($vedge, $iv1 + $far)}] [expr {$c0 + $lw / 2}]] SHIELD]
+        }
+        if {$layer eq "m2" && ![dict get $o planes]} {
+            # a via2 from the metal2 shield wire, which widens outward under the neck
+            set sv0 [expr {$vedge - [dict get $o swidth]}]
+            set sv1 [expr {max($vedge, $sv0 + $v2)}]
+            lappend drawn {*}[{*}$paint m2 [expr {-$neck}] 0 {*}[{*}$U $sv0 $sv1] SHIELD]
+            bpk::paint via2 {*}[{*}$box [expr {-$neck + $m2v2}] [expr {-$neck + $m2v2 + $v2}] {*}[{*}$U $sv0 [expr {$sv0 + $v2}]]]
+        }
+    }
+    return $drawn
+}
+
+# Every box drawn at an end stays clear of the route's other segments (the end's own
+# segment is the one its loads sit beside): the largest spacing, or capm.11 for metal3.
+proc bpk::shield::check_loads {gen o pts boxes} {
+    set n [expr {[llength $pts] - 1}]
+    lassign [dict get $o plane] plo phi
+    set need [expr {max([dict get $o space_max], [bpk::rules::get mim_m3_space])}]
+    foreach b $boxes {
+        lassign $b layer x0 y0 x1 y1 net end
+        for {set i 0} {$i < $n} {incr i} {
+            if {($end == 0 && $i == 0) || ($end == 1 && $i == $n - 1)} continue
+            lassign [bpk::shield::band_rect $pts $i $plo $phi] a b2 c d
+            set gx [expr {max($a - $x1, $x0 - $c)}]
+            set gy [expr {max($b2 - $y1, $y0 - $d)}]
+            if {max($gx, $gy) < $need} {
+                error "$gen: -path: the loads at the path's [expr {$end ? "end" : "start"}] come within [bpk::nm_to_um $need] um of segment [expr {$i + 1}] ([bpk::rules::where mim_m3_space])"
+            }
+        }
+    }
 }
 
 # bpk::shield_xtalk CELL ?-length L? ?cross-section options? ?-vspace? ?-vwidth?
