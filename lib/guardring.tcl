@@ -126,7 +126,12 @@ proc bpk::guardring::draw {o} {
         [list [expr {$t0 + $along}] $d0 [expr {$tx1 - $along}] $d1] \
         [list $c0 [expr {$c1 + $gap}] $c1 [expr {$d0 - $gap}]] \
         [list $e0 [expr {$c1 + $gap}] $e1 [expr {$d0 - $gap}]]]
+    # a small ring leaves its sides too short for a contact: they are then cut at the
+    # top and bottom only
+    set cut_min [expr {max($cw, [bpk::rules::get mcon_width])}]
     foreach c $cuts {
+        lassign $c x0 y0 x1 y1
+        if {min($x1 - $x0, $y1 - $y0) < $cut_min} continue
         bpk::paint $cont {*}$c
         bpk::paint mcon {*}$c
     }

@@ -322,3 +322,34 @@ proc bpk_test::signoff_lvs {name fixture dir} {
     }
     return $verdict
 }
+
+# Magic's full DRC count of a cell open in this session
+proc bpk_test::drc_count {cell} {
+    load $cell
+    drc style drc(full)
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set n [drc list count total]
+    drc off
+    return $n
+}
+
+# The same count in a Magic process of its own, read from build/gds/CELL.gds (a crash of
+# that process is an error, never a count)
+proc bpk_test::drc_count_gds {cell} {
+    variable root
+    set dir [file join $root build tests drc $cell]
+    file delete -force $dir
+    file mkdir $dir
+    set gds [file join $root build gds $cell.gds]
+    if {![file exists $gds]} { error "no GDS $gds" }
+    set f [open [file join $dir drc.tcl] w]
+    puts $f "gds read [list $gds]\nload [list $cell]\ndrc style drc(full)\ndrc on\nselect top cell\ndrc check\ndrc catchup\nputs \"DRC_COUNT \[drc list count total\]\"\nquit -noprompt"
+    close $f
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $dir drc.tcl] < /dev/null 2>@1} out
+    if {![regexp -line {^DRC_COUNT (\d+)$} $out -> n]} { error "Magic's DRC of $cell gave no count:\n[string range $out end-2000 end]" }
+    return $n
+}

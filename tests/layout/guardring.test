@@ -1,4 +1,4 @@
-# Tests of the guard-ring generator (bpk::guardring), run in Magic by tests/all.tcl.
+# Guard-ring generator and its fixture (bpk::guardring, bpk::guardring_fixture)
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 bpk_test::standard guardring bpk::guardring ttrial_ring {-type ptap -w 3.0 -h 2.0} width 0.29 w
@@ -17,8 +17,7 @@ test guardring-bad-type "an unknown ring type fails, naming the option" -body {
     bpk_test::error_of {bpk::guardring ttrial_ring_bad -type ring}
 } -match glob -result "*-type*not one of*"
 
-# ---- the ring is closed: read from the built layout, the tap covers the ring's centre line
-#      all the way round, and nothing of it lies in the inner box
+# ---- the ring is closed and the inner box clear, read from the built layout
 proc ring_rects {cell layer} {
     # contacts are tiles of their own type inside the tap
     return [bpk_test::mag_rects $cell [list $layer ${layer}cont]]
@@ -79,8 +78,7 @@ test guardring-gap-found "a ring with one side cut is found open (the check itse
     expr {[llength [ring_gaps ttrial_ring_twice psubdiff 340 0 340 3000 2000]] > 0}
 } -result 1
 
-# ---- the stand-in for LVS (signoff's lvs refuses a cell whose schematic holds no device):
-#      Magic's extraction of each ring gives its one port and no device
+# ---- each ring alone extracts to its one port and no device
 proc extracted {cell} {
     set dir [file join $bpk_test::root build tests extract_$cell]
     file delete -force $dir
@@ -105,7 +103,125 @@ dict for {cell call} $bpk::cells::list {
     } -result [list [expr {[string match *ptap* $cell] ? "VSS" : "VDD"}] 0]
 }
 
+# ---- the ring's port sits on the ring
+# Magic makes a port of a label that lies on no metal, on a node of its own, so the ring's
+# label is checked against the ring's metal1 (with its mcon and via1).
+proc ring_port {file net} {
+    set dir [file dirname $file]
+    set cell [file rootname [file tail $file]]
+    set rects [bpk_test::mag_rects $cell {metal1 viali via1} $dir]
+    set labels [lsearch -all -inline -index 0 [bpk_test::mag_labels $file] $net]
+    if {![llength $labels]} { return "no $net label" }
+    # the ring's node: the piece of metal1 that holds the ring's lower left corner
+    set ring {}
+    foreach piece [bpk_test::pieces $rects] {
+        foreach r $piece {
+            lassign $r x0 y0 x1 y1
+            if {$x0 <= $bpk_test::corner(x) && $x1 > $bpk_test::corner(x) && $y0 <= $bpk_test::corner(y) && $y1 > $bpk_test::corner(y)} {
+                set ring $piece
+            }
+        }
+    }
+    if {![llength $ring]} { return "no metal1 at the ring's corner" }
+    set problems {}
+    foreach l $labels {
+        lassign $l name layer x0 y0 x1 y1
+        set cx [expr {($x0 + $x1) / 2.0}]
+        set cy [expr {($y0 + $y1) / 2.0}]
+        set on 0
+        foreach r $ring {
+            lassign $r a b c d
+            if {$cx >= $a && $cx <= $c && $cy >= $b && $cy <= $d} { set on 1 }
+        }
+        if {$layer ne "metal1" || !$on} {
+            lappend problems "$name label at ([format %.0f $cx], [format %.0f $cy]) nm on $layer is not on the ring's metal1"
+        }
+    }
+    return [expr {[llength $problems] ? [join $problems "; "] : "ok"}]
+}
+# the ring's lower left corner, inside the tap, for a ring of the given call
+proc ring_corner {call} {
+    set o [dict create -type ptap -width 0.34 -dnw 0]
+    foreach {k v} [lrange $call 1 end] { dict set o $k $v }
+    set opts [bpk::options probe [bpk::guardring::spec] [list -type [dict get $o -type] -dnw [dict get $o -dnw] -width [dict get $o -width]]]
+    set t0 [lindex [bpk::guardring::well $opts] 0]
+    set mid [expr {$t0 + [dict get $opts width] / 2}]
+    array set bpk_test::corner [list x $mid y $mid]
+}
+dict for {cell call} $bpk::cells::list {
+    if {[lindex $call 0] ni {bpk::guardring bpk::guardring_fixture}} continue
+    test guardring-port-on-ring-$cell "$cell: the ring's port label lies on the ring's metal1" -body {
+        bpk::cells::build [list $cell]
+        ring_corner $call
+        ring_port [file join $bpk_test::root build mag $cell.mag] [expr {[string match *ptap* $cell] ? "VSS" : "VDD"}]
+    } -result ok
+}
+
+# ---- seeded faults (seed 20261220): each applied to a copy of the built ring and of its
+#      fixture; the ring check and signoff's lvs on the fixture must both see it
+test guardring-fixture-lvs-control "signoff's lvs passes an unchanged fixture in the same harness" -body {
+    bpk::cells::build {guardring_ptap_10p0x6p0_r0p34_nfet}
+    bpk_test::signoff_lvs fault_control guardring_ptap_10p0x6p0_r0p34_nfet [file join $bpk_test::root build]
+} -result PASS
+foreach id {m09 m12 m18 m19 m20} {
+    set case [bpk_test::fault_case $id]
+    set cell [dict get $case cell]
+    set fixture [dict get $case fixture]
+    test guardring-fault-$id-ring-check "$id on $cell: the ring check finds the port off the ring" -body {
+        bpk::cells::build [list $cell]
+        set dir [bpk_test::fault_copy $id $cell]
+        ring_corner [dict get $bpk::cells::list $cell]
+        ring_port [file join $dir mag $cell.mag] [expr {[string match *ptap* $cell] ? "VSS" : "VDD"}]
+    } -match glob -result "*label at*is not on the ring's metal1"
+    test guardring-fault-$id-lvs "$id on $fixture: signoff's lvs fails the fixture's copy" -body {
+        bpk::cells::build [list $fixture]
+        set dir [bpk_test::fault_copy $id $fixture]
+        bpk_test::signoff_lvs fault_$id $fixture $dir
+    } -result FAIL
+}
+test guardring-fault-wrong-place "a fault case whose label is not where it says fails" -body {
+    set f [file join $bpk_test::root tests cases fault_ttrial.txt]
+    set h [open $f w]
+    puts $h "cell guardring_ptap_10p0x6p0_r0p34\nfixture guardring_ptap_10p0x6p0_r0p34_nfet\nlabel VSS metal1 5.345 0.170 0 -1.455"
+    close $h
+    set msg [bpk_test::error_of {bpk_test::fault_copy ttrial guardring_ptap_10p0x6p0_r0p34}]
+    file delete $f
+    set msg
+} -match glob -result "*no metal1 label VSS at (5345, 170) nm*"
+test guardring-fault-garbled "a fault case with an unknown line fails" -body {
+    set f [file join $bpk_test::root tests cases fault_ttrial.txt]
+    set h [open $f w]
+    puts $h "cell guardring_ptap_10p0x6p0_r0p34\nfixture guardring_ptap_10p0x6p0_r0p34_nfet\nlable VSS metal1 5.340 0.170 0 -1.455"
+    close $h
+    set msg [bpk_test::error_of {bpk_test::fault_case ttrial}]
+    file delete $f
+    set msg
+} -match glob -result "*unknown line 'lable*"
+test guardring-fault-missing "a fault case that does not exist fails" -body {
+    bpk_test::error_of {bpk_test::fault_case m99}
+} -match glob -result "*fault case m99: no file*"
+
+# ---- the metal1 hole inside a p-tap ring (met1.7, 0.14 um2): refused just under, drawn
+#      DRC-clean just over
+test guardring-hole-area-under "a p-tap ring round a 0.27 x 0.27 um box is refused, naming -w -h and met1.7" -body {
+    bpk_test::error_of {bpk::guardring ttrial_ring_bad -type ptap -w 0.27 -h 0.27 -width 0.29}
+} -match glob -result "*-w -h*0.0729 um2*below the minimum 0.1400 um2*met1.7*"
+test guardring-hole-area-just-under "a p-tap ring round a 0.370 x 0.375 um box (0.1388 um2) is refused" -body {
+    bpk_test::error_of {bpk::guardring ttrial_ring_bad -type ptap -w 0.37 -h 0.375 -width 0.29}
+} -match glob -result "*-w -h*0.1388 um2*met1.7*"
+test guardring-hole-area-just-over "a p-tap ring round a 0.39 x 0.36 um box (0.1404 um2) builds, clean in Magic's full DRC" -body {
+    bpk::guardring ttrial_ring_min -type ptap -w 0.39 -h 0.36 -width 0.29
+    bpk_test::drc_count_gds ttrial_ring_min
+} -result 0
+test guardring-hole-area-fixture "the fixture refuses the same box" -body {
+    bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ptap -w 0.37 -h 0.375 -width 0.29}
+} -match glob -result "*bpk::guardring_fixture: -w -h*met1.7*"
+test guardring-fixture-too-small "a fixture whose box cannot hold its device is refused, naming -h" -body {
+    bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ptap -w 2.0 -h 0.5 -width 0.29}
+} -match glob -result "*-h*no room for the device*"
+
 bpk_test::ports_match guardring guardring
+bpk_test::ports_match guardring-fixture guardring_fixture
 bpk_test::cleanup_trials ttrial_ring
 bpk_test::cleanup_trials ttrial_ringn
 cleanupTests

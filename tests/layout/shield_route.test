@@ -169,19 +169,6 @@ proc shield_test::nets {ext ports} {
     return [expr {[llength $problems] ? [join $problems "; "] : "ok"}]
 }
 
-# Magic's full DRC count of a cell open in this session
-proc shield_test::drc_count {cell} {
-    load $cell
-    drc style drc(full)
-    drc on
-    select top cell
-    drc check
-    drc catchup
-    set n [drc list count total]
-    drc off
-    return $n
-}
-
 # ---------------------------------------------------------------- the fixture's loads
 
 # MiM units of a netlist's TEXT: {top bottom w l} for each unit (um), a line with m=N giving
@@ -321,7 +308,7 @@ foreach {tag opts} {
 } {
     test xtalk-drc-$tag "a fixture with $opts is DRC-clean, its nets whole" -body {
         bpk::shield_xtalk strial_xtalk_min -length 20 {*}$opts
-        list [shield_test::drc_count strial_xtalk_min] \
+        list [bpk_test::drc_count strial_xtalk_min] \
             [shield_test::nets [shield_test::extract strial_xtalk_min] {P N SHIELD VICTIM_P VICTIM_N}]
     } -result {0 ok}
 }
@@ -381,7 +368,7 @@ test shield-steady-gds-broken "taking the write time out of a file that is no GD
 test shield-space-step-over "a route with its shield spacing one grid step over the metal2 minimum builds, DRC-clean with a bend" -body {
     bpk::shield_route strial_route_min -layer m2 -planes 1 -width 0.2 -space 0.145 -swidth 0.34 \
         -path {0 0 0 -20 20 -20}
-    list [shield_test::drc_count strial_route_min] [shield_test::wires strial_route_min m2 145]
+    list [bpk_test::drc_count strial_route_min] [shield_test::wires strial_route_min m2 145]
 } -result {0 ok}
 test shield-space-step-under "a route with its shield spacing one grid step under the metal2 minimum fails, naming -space" -body {
     bpk_test::error_of {bpk::shield_route strial_route_bad -layer m2 -planes 1 -width 0.2 -space 0.135 \
@@ -390,7 +377,7 @@ test shield-space-step-under "a route with its shield spacing one grid step unde
 test shield-space-step-over-m3 "on metal3 with planes (metal2, metal4): one grid step over the minimum is DRC-clean" -body {
     bpk::shield_route strial_route_min -layer m3 -planes 1 -width 0.3 -space 0.305 -swidth 0.34 \
         -path {0 0 20 0 20 20 40 20}
-    list [shield_test::drc_count strial_route_min] [shield_test::wires strial_route_min m3 305]
+    list [bpk_test::drc_count strial_route_min] [shield_test::wires strial_route_min m3 305]
 } -result {0 ok}
 test shield-layer-unknown "a route layer outside m2 m3 fails, naming -layer" -body {
     bpk_test::error_of {bpk::shield_route strial_route_bad -layer m1 -length 20}
@@ -453,12 +440,12 @@ test shield-no-path "neither -path nor -length fails" -body {
 test shield-bends-noplanes "two bends (left, then right) without planes: four continuous wires, spacing kept" -body {
     bpk::shield_route strial_route_min -layer m2 -planes 0 -width 0.14 -space 0.14 -swidth 0.26 \
         -path {0 0 20 0 20 20 40 20}
-    list [shield_test::wires strial_route_min m2 140] [shield_test::drc_count strial_route_min]
+    list [shield_test::wires strial_route_min m2 140] [bpk_test::drc_count strial_route_min]
 } -result {ok 0}
 test shield-bends-right-left "a right turn then a left one: the same" -body {
     bpk::shield_route strial_route_min -layer m3 -planes 0 -width 0.3 -space 0.3 -swidth 0.34 \
         -path {0 0 0 -20 20 -20 20 -40}
-    list [shield_test::wires strial_route_min m3 300] [shield_test::drc_count strial_route_min]
+    list [shield_test::wires strial_route_min m3 300] [bpk_test::drc_count strial_route_min]
 } -result {ok 0}
 # the wire check itself: a shield wire cut at a bend is found, and so is a gap under -space
 test shield-wires-cut-found "the wire reading finds a shield wire cut through" -body {
