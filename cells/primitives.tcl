@@ -42,6 +42,9 @@ bpk::cells::add guardring_ntap_40p0x30p0_r0p5     bpk::guardring -type ntap -w 4
 bpk::cells::add guardring_ntapdnw_3p0x3p0_r0p34   bpk::guardring -type ntap -dnw 1 -w 3.0 -h 3.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_10p0x6p0_r0p34  bpk::guardring -type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34
 bpk::cells::add guardring_ntapdnw_40p0x30p0_r0p5  bpk::guardring -type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5
+# larger than a block needs
+bpk::cells::add guardring_ptap_120p0x80p0_r0p5    bpk::guardring -type ptap -w 120.0 -h 80.0 -width 0.5
+bpk::cells::add guardring_ntapdnw_200p0x150p0_r1p0 bpk::guardring -type ntap -dnw 1 -w 200.0 -h 150.0 -width 1.0
 
 # each ring round a device, as it is used: signoff's lvs judges these
 foreach {name args} {
@@ -54,6 +57,8 @@ foreach {name args} {
     guardring_ntapdnw_3p0x3p0_r0p34_nfet   {-type ntap -dnw 1 -w 3.0 -h 3.0 -width 0.34}
     guardring_ntapdnw_10p0x6p0_r0p34_nfet  {-type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34 -fw 1.0}
     guardring_ntapdnw_40p0x30p0_r0p5_nfet  {-type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5 -fw 1.0}
+    guardring_ptap_120p0x80p0_r0p5_nfet     {-type ptap -w 120.0 -h 80.0 -width 0.5 -fw 1.0}
+    guardring_ntapdnw_200p0x150p0_r1p0_nfet {-type ntap -dnw 1 -w 200.0 -h 150.0 -width 1.0 -fw 1.0}
 } {
     bpk::cells::add $name bpk::guardring_fixture {*}$args
 }

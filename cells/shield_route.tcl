@@ -22,8 +22,19 @@ bpk::cells::add shield_xtalk_m2pl_w0p2_s0p2_100um     bpk::shield_xtalk -layer m
     -width 0.2 -space 0.2 -swidth 0.34 -tie 20 -length 100 \
     -loadw 15.625 -loadl 15.625 -loadunits 2
 dict set bpk::cells::role xtalk_fixture shield_xtalk_m2pl_w0p2_s0p2_100um
+# longer and wider than a block needs: the path's cross-section 1800 um long as a serpentine
+# with six bends, and 1 um metal3 wires with planes, 1200 um with three
+bpk::cells::add shield_route_m2pl_w0p2_s0p2_1800um_b6 bpk::shield_route -layer m2 -planes 1 \
+    -width 0.2 -space 0.2 -swidth 0.34 -tie 20 \
+    -path {0 0 300 0 300 -200 0 -200 0 -400 300 -400 300 -600 0 -600}
+bpk::cells::add shield_route_m3pl_w1p0_s0p5_1200um_b3 bpk::shield_route -layer m3 -planes 1 \
+    -width 1.0 -space 0.5 -swidth 0.5 -tie 50 -path {0 0 0 300 300 300 300 0 600 0}
+# planes 5.66 um wide, so two legs of the U keep the wide-metal spacing (0.4 um, met3.3d)
+bpk::cells::add shield_route_m2pl_w1p0_s1p0_146um_b4 bpk::shield_route -layer m2 -planes 1 \
+    -width 1.0 -space 1.0 -swidth 0.33 -tie 20 -path {0 20 0 0 50 0 50 -6.06 0 -6.06 0 -26.06}
 
 # each route with a MiM load on P and on N at both ends: signoff's lvs judges these
-foreach name {shield_route_m2pl_w0p2_s0p2_300um_b1 shield_route_m3_w0p3_s0p3_20um_b0 shield_route_m3pl_w0p4_s0p3_800um_b2} {
-    bpk::cells::add ${name}_mim bpk::shield_route_fixture {*}[lrange [dict get $bpk::cells::list $name] 1 end]
+dict for {name call} $bpk::cells::list {
+    if {[lindex $call 0] ne "bpk::shield_route"} continue
+    bpk::cells::add ${name}_mim bpk::shield_route_fixture {*}[lrange $call 1 end]
 }
