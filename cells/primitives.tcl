@@ -33,6 +33,7 @@ bpk::cells::add tgate_n2p0_p4p0_l0p15_nf2  bpk::tgate -wn 2.0 -wp 4.0 -l 0.15 -n
 dict set bpk::cells::role chopper tgate_n1p0_p2p0_l0p15
 
 # ---- guardring: p-tap, n-tap in n-well, n-tap over deep n-well; small, medium, the path's
+#      (only the fixtures below are signed off; the bare rings serve the own checks)
 bpk::cells::add guardring_ptap_2p0x2p0_r0p29      bpk::guardring -type ptap -w 2.0 -h 2.0 -width 0.29
 bpk::cells::add guardring_ptap_10p0x6p0_r0p34     bpk::guardring -type ptap -w 10.0 -h 6.0 -width 0.34
 bpk::cells::add guardring_ptap_40p0x30p0_r0p5     bpk::guardring -type ptap -w 40.0 -h 30.0 -width 0.5

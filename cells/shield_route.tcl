@@ -1,6 +1,4 @@
-# shield_route (issue 5): three sizes of the shielded pair, the path's first, and the
-# crosstalk fixture that the shield_crosstalk row is measured on. Read by lib/build_cells.tcl
-# (make cells) and by the tests, after cells/primitives.tcl.
+# Shielded routes, their fixtures and the crosstalk fixture (sourced after primitives.tcl)
 
 # the path's PHI/PHIB route: metal2 with planes on metal1 and metal3, 300 um from the top
 # edge down to the choppers with one bend

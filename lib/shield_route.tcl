@@ -1,58 +1,4 @@
-# bpk::shield_route: a shielded differential pair (P, N) along a Manhattan path, and
-# bpk::shield_xtalk: the crosstalk fixture of the shield_crosstalk row, drawn by the same code.
-#
-# Cross-section, looking along the path (u is the offset to the left of the direction of
-# travel, the centreline at u = 0):
-#
-#       u = +W/2  SHIELD   -swidth wide, on -layer
-#                 space    -space
-#                 P        -width
-#                 space
-#                 N        -width
-#                 space
-#       u = -W/2  SHIELD   -swidth
-#
-#   W = 2 swidth + 2 width + 3 space; left out, -width and -space are the route layer's
-#   minimum width and spacing and -swidth the narrowest wire that holds its vias. With
-#   -planes 1 (the default), a plane of SHIELD on the layer below
-#   and one on the layer above cover the whole width W; via stacks (lower via, then upper
-#   via, side by side along the wire) tie each shield wire to both planes at both ends of the
-#   path and at most -tie apart between them. With -planes 0, a strap on the layer below
-#   crosses under the pair at each end and a via ties each shield wire to it.
-#   Route layers: m2 (planes m1, m3) or m3 (planes m2, m4).
-#
-# Bends: every wire keeps its offset, so the shields stay continuous and every spacing holds
-# through a bend (the wires turn as concentric L shapes with square corners).
-#
-# Ports: P N SHIELD, labelled at both ends of the path on -layer (P and N on their wires,
-# SHIELD on both shield wires), so the path ties the shield to its ground at either end.
-#
-# The fixture (bpk::shield_xtalk) is the same cross-section, straight and -length long
-# (100 um for the row), with a VICTIM wire on -layer at -vspace (the layer's minimum space
-# by default) outside each shield: VICTIM_P on the P side, VICTIM_N on the N side. Each
-# victim is an integrator node: it ends on its own MiM load (sky130_fd_pr__cap_mim_m3_1,
-# -loadunits units of -loadw x -loadl, 1 pF for the row), top plate the victim, bottom plate
-# SHIELD, placed beyond the path's start (x < 0), outside the shield planes.
-# Ports: P N SHIELD VICTIM_P VICTIM_N.
-#
-# Floorplan of the loads (the P side; the N side is its mirror below the route):
-#
-#          | MiM P: units in a row along x on one metal3 bottom  |    | via3 + m4 |
-#          | plate (SHIELD); one metal4 top plate over them <====|====| m3 island |
-#          |                                        (m4 stub)    |    | via2      |
-#          |                                                     |    | m2 leg    |
-#   y = phi+------------- metal3 spine (SHIELD) -----------------+----+-----------+ VICTIM_P (m2) ...
-#          |  joins both bottom plates to the metal3 plane;      [SHIELD label]  | planes, P, N ...
-#   y = plo+-------------------------------------------------------------------------+
-#                                                                              x = 0
-#   The victim's via stack (m2 leg, via2, metal3 island, via3, metal4) sits just west of
-#   x = 0, the metal3 spacing off the spine and capm.11 off the caps; the metal4 stub runs
-#   west from it onto the top plate. Top plate on the victim: the grounded bottom plate
-#   lies between the victim's cap and the substrate. Without planes the spine reaches over
-#   the shield wires' ends and a via2 drops onto each.
-#   SHIELD is labelled once, on the spine's east end beside the planes, so the one point
-#   where a bench ties it to ground is the loads' own ground (the route labels it at both
-#   ends of both shield wires; the fixture's shield wires carry no label).
+# Shielded differential routes, their fixture and the crosstalk fixture
 
 namespace eval bpk::shield {
     # the route layer's neighbours: the plane layers and the vias that tie them to the shield
@@ -101,6 +47,23 @@ proc bpk::shield::layers {layer} {
 
 # ---------------------------------------------------------------- cross-section
 
+# The cross-section, looking along the path (u to the left of the direction of travel,
+# the centreline at u = 0):
+#
+#       u = +W/2  SHIELD   -swidth wide, on -layer
+#                 space    -space
+#                 P        -width
+#                 space
+#                 N        -width
+#                 space
+#       u = -W/2  SHIELD   -swidth
+#
+# Left out, -width and -space take the route layer's minimum and -swidth the narrowest wire
+# that holds its vias. With planes, SHIELD also covers the whole width W on the layers below
+# and above, tied to both shield wires by via stacks at both ends and at most -tie apart;
+# without, a strap on the layer below crosses under the pair at each end. Bends keep every
+# wire's offset, so the wires turn as concentric L shapes and every spacing holds.
+#
 # Parse and check the cross-section options shared by the route and the fixture. Returns
 # the option dict with these added: bands {net ulo uhi ...} on the route layer, plane
 # {ulo uhi}, W, the stack's sizes (stack_len, stack_gap, vias), the smallest shield width.
@@ -472,6 +435,7 @@ proc bpk::shield::about {o} {
 
 # bpk::shield_route CELL ?-path {x y ...} | -length L? ?-layer m2|m3? ?-width? ?-space?
 #     ?-swidth? ?-planes 0|1? ?-tie?
+# P, N and SHIELD are labelled at both ends of the path, so either end can ground the shield.
 proc bpk::shield_route {cellname args} {
     set gen bpk::shield_route
     set o [bpk::options $gen [list \
@@ -705,6 +669,11 @@ proc bpk::shield::check_loads {gen o pts boxes} {
     }
 }
 
+# The crosstalk fixture of the shield_crosstalk row: the route's cross-section straight and
+# -length long (100 um for the row), with a victim wire at -vspace outside each shield
+# (VICTIM_P on the P side). Each victim is an integrator node and ends on its own MiM load,
+# top plate the victim, so the grounded bottom plate lies between it and the substrate.
+#
 # bpk::shield_xtalk CELL ?-length L? ?cross-section options? ?-vspace? ?-vwidth?
 #     ?-loadw? ?-loadl? ?-loadunits?
 # The route straight along x from (0, 0), with a victim wire outside each shield, each
@@ -779,7 +748,22 @@ proc bpk::shield_xtalk {cellname args} {
         load_caps_um [dict get $load caps] stack_x_um [dict get $load stack_x]]
 }
 
-# The fixture's two MiM loads and their wiring (floorplan at the top of this file), in the
+# Floorplan of the loads, the P side (the N side is its mirror below the route):
+#
+#          | MiM P: units in a row along x on one metal3 bottom  |    | via3 + m4 |
+#          | plate (SHIELD); one metal4 top plate over them <====|====| m3 island |
+#          |                                        (m4 stub)    |    | via2      |
+#          |                                                     |    | m2 leg    |
+#   y = phi+------------- metal3 spine (SHIELD) -----------------+----+-----------+ VICTIM_P ...
+#          |  joins both bottom plates to the metal3 plane       [SHIELD label]  | planes ...
+#   y = plo+-------------------------------------------------------------------------+
+#                                                                              x = 0
+# The victim's via stack sits just west of x = 0, the metal3 spacing off the spine and
+# capm.11 off the caps. Without planes the spine reaches over the shield wires' ends and a
+# via2 drops onto each. SHIELD is labelled once, on the spine beside the planes, so the one
+# point where a bench grounds it is the loads' own ground.
+#
+# The fixture's two MiM loads and their wiring, in the
 # open cell. The P side is drawn above the route, the N side mirrored below it: a side's
 # distances are taken outward from the plane's edge (u), its y = edge + sense * u.
 # Returns {caps {{x0 y0 x1 y1} ...} stack_x {x0 x1} shield_pin {x0 x1}}: the caps drawn
