@@ -47,6 +47,17 @@ proc bpk::guardring::options {gen arglist {extra {}}} {
     foreach d {w h} {
         bpk::check_range "$gen: -$d" [dict get $o $d] $hole_min "" um
     }
+    # The p+ implant round a p-tap ring leaves a gap inside it, which Magic's GDS output
+    # closes only up to implant_close: just past that it stays, below psdm.1.
+    if {$type eq "ptap"} {
+        set gaps {}
+        foreach d {w h} { lappend gaps [expr {[dict get $o $d] - 2 * [bpk::rules::get psdm_tap_encl]}] }
+        foreach d {w h} g $gaps other [lreverse $gaps] {
+            if {$g > [bpk::rules::get implant_close] && $g < [bpk::rules::get psdm_space] && $other > [bpk::rules::get implant_close]} {
+                error "$gen: -$d: [bpk::nm_to_um [dict get $o $d]] um leaves a [bpk::nm_to_um $g] um gap in the p+ implant inside the ring, which Magic's GDS output does not close (up to [bpk::nm_to_um [bpk::rules::get implant_close]] um) and psdm.1 refuses (below [bpk::nm_to_um [bpk::rules::get psdm_space]] um)"
+            }
+        }
+    }
     # The metal1 strap leaves a hole as large as the tap's inner edge, and the kit's
     # KLayout deck flags a small one (Magic checks it only through CIF).
     set well_in [lindex [bpk::guardring::well $o] 1]
@@ -205,6 +216,11 @@ proc bpk::guardring_fixture {cellname args} {
         set b1 [expr {$b0 + $rail_h}]
         set y_d [expr {max($b1 + $ds, $ring + [bpk::rules::get ndiff_nwell_space])}]
     }
+    set x_max [expr {$dnw ? $ring + [dict get $o w] - [bpk::rules::get ndiff_nwell_space] : $W - $ti - $clear}]
+    if {$x_d + $row_w > $x_max} {
+        set rule [expr {$dnw ? "ndiff_nwell_space" : "diff_space"}]
+        error "$gen: -w: [bpk::nm_to_um [dict get $o w]] um leaves no room for the device inside the ring, [bpk::nm_to_um [expr {$x_d + $row_w - $x_max}]] um short (the device keeps [bpk::rules::where $rule] from the ring on both sides)"
+    }
     if {$type eq "ntap" && !$dnw} {
         # one n-well: the ring's and the PMOS's
         bpk::paint nwell 0 0 $W $H
@@ -221,7 +237,7 @@ proc bpk::guardring_fixture {cellname args} {
     set gv0 $pc_hi
     set gv1 [expr {$gv0 + $via}]
     if {$gv1 + $m1v + $m1s > $H - $ti} {
-        error "$gen: -h: [bpk::nm_to_um [dict get $o h]] um leaves no room for the device and its gate contact inside the ring"
+        error "$gen: -h: [bpk::nm_to_um [dict get $o h]] um leaves no room for the device and its gate contact inside the ring, [bpk::nm_to_um [expr {$gv1 + $m1v + $m1s - $H + $ti}]] um short (the gate's metal1 keeps [bpk::rules::where m1_space] from the ring)"
     }
     bpk::paint m1 [expr {$g_mid - $half}] [expr {$pc_lo - [bpk::rules::get m1_mcon_encl]}] \
         [expr {$g_mid + $half}] [expr {$gv1 + $m1v}]

@@ -99,6 +99,9 @@ namespace eval bpk::rules {
     # guard rings and shielded routes
     variable named_rings {
         m1_hole_area           140000 {met1.7: metal1 hole area (um2 x 1e6), checked by Magic only through CIF}
+        psdm_space             380    {psdm.1: p+ implant spacing, the kit's KLayout deck}
+        psdm_tap_encl          125    {psd.5b: p+ implant enclosure of a tap}
+        implant_close          370    {Magic's GDS output closes implant gaps up to 2 x 185 nm (cifoutput PSDM grow, shrink)}
     }
     # wide-metal spacing: the width past which it applies, then the spacing (second number)
     #   name            statement    rule id    text      which number

@@ -367,6 +367,9 @@ proc bpk::shield::ties {o pts} {
         set t0 [expr {$a + $along}]
         set t1 [expr {$b - $along - $len}]
         if {$t1 < $t0} continue
+        # two stacks closer than their vias' spacing become one
+        set pitch_min [expr {max($wb + [bpk::rules::get ${vb}_space], $wa + [bpk::rules::get ${va}_space])}]
+        if {$t1 - $t0 < $pitch_min} { set t1 $t0 }
         set k [expr {max(1, int(ceil(double($t1 - $t0) / $pitch)))}]
         set ts {}
         for {set j 0} {$j <= $k} {incr j} {
@@ -650,7 +653,8 @@ proc bpk::shield::end_loads {o pts end} {
 }
 
 # Every box drawn at an end stays clear of the route's other segments (the end's own
-# segment is the one its loads sit beside): the largest spacing, or capm.11 for metal3.
+# segment is the one its loads sit beside) and of the other end's boxes: the largest
+# spacing, or capm.11 for metal3.
 proc bpk::shield::check_loads {gen o pts boxes} {
     set n [expr {[llength $pts] - 1}]
     lassign [dict get $o plane] plo phi
@@ -664,6 +668,15 @@ proc bpk::shield::check_loads {gen o pts boxes} {
             set gy [expr {max($b2 - $y1, $y0 - $d)}]
             if {max($gx, $gy) < $need} {
                 error "$gen: -path: the loads at the path's [expr {$end ? "end" : "start"}] come within [bpk::nm_to_um $need] um of segment [expr {$i + 1}] ([bpk::rules::where mim_m3_space])"
+            }
+        }
+        # and of the other end's loads
+        if {$end == 1} continue
+        foreach other $boxes {
+            lassign $other - a b2 c d - end2
+            if {$end2 != 1} continue
+            if {max($a - $x1, $x0 - $c, $b2 - $y1, $y0 - $d) < $need} {
+                error "$gen: -path: the loads at the path's two ends come within [bpk::nm_to_um $need] um of each other ([bpk::rules::where mim_m3_space])"
             }
         }
     }

@@ -216,9 +216,21 @@ test guardring-hole-area-just-over "a p-tap ring round a 0.39 x 0.36 um box (0.1
 test guardring-hole-area-fixture "the fixture refuses the same box" -body {
     bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ptap -w 0.37 -h 0.375 -width 0.29}
 } -match glob -result "*bpk::guardring_fixture: -w -h*met1.7*"
+test guardring-implant-gap "a p-tap ring round a 0.625 um box (a 0.375 um gap in the p+ implant) is refused, naming -w and psdm.1" -body {
+    bpk_test::error_of {bpk::guardring ttrial_ring_bad -type ptap -w 0.625 -h 2.0 -width 0.42}
+} -match glob -result "*-w: 0.625 um leaves a 0.375 um gap in the p+ implant*psdm.1*"
+test guardring-implant-gap-other "the same gap across -h is refused, naming -h" -body {
+    bpk_test::error_of {bpk::guardring ttrial_ring_bad -type ptap -w 2.0 -h 0.625 -width 0.42}
+} -match glob -result "*-h: 0.625 um*psdm.1*"
+test guardring-implant-gap-closed "0.62 um (the gap closed in the GDS), 0.63 um (legal), and 0.625 x 0.5 um (closed across -h) build" -body {
+    foreach {w h} {0.62 2.0 0.63 2.0 0.625 0.5} { bpk::guardring ttrial_ring_min -type ptap -w $w -h $h -width 0.42 }
+} -result {}
+test guardring-fixture-too-narrow "a fixture whose box is too narrow for its device is refused, naming -w" -body {
+    bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ptap -w 0.41 -h 4.0 -width 0.29}
+} -match glob -result "*-w: 0.410 um leaves no room for the device*diff/tap.3*"
 test guardring-fixture-too-small "a fixture whose box cannot hold its device is refused, naming -h" -body {
     bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ptap -w 2.0 -h 0.5 -width 0.29}
-} -match glob -result "*-h*no room for the device*"
+} -match glob -result "*-h*no room for the device*met1.2*"
 
 bpk_test::ports_match guardring guardring
 bpk_test::ports_match guardring-fixture guardring_fixture
