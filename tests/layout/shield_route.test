@@ -216,6 +216,21 @@ test shield-fault-cut-off-plane "a cut case where the layer is not drawn fails" 
     set msg
 } -match glob -result "*has no metal2 over the whole cut*"
 
+# ---- the route fixture's loads, and edges found by seeded draws
+test shield-fixture-loads-meet "a fixture whose two ends' loads would meet is refused, naming -path and capm.11" -body {
+    bpk_test::error_of {bpk::shield_route_fixture strial_route_bad -layer m3 -planes 1 -width 0.75 -space 0.705 \
+        -swidth 0.61 -path {0 0 0 -23.44 30.125 -23.44 30.125 8.2 2.375 8.2}}
+} -match glob -result "*-path: the loads at the path's two ends come within 1.340 um*capm.11*"
+test shield-fixture-loads-segment "a fixture whose loads would meet another segment is refused" -body {
+    bpk_test::error_of {bpk::shield_route_fixture strial_route_bad -layer m2 -planes 1 -width 0.2 -space 0.2 \
+        -swidth 0.34 -path {0 0 30 0 30 -6 -20 -6}}
+} -match glob -result "*-path: the loads at the path's start come within 1.340 um of segment 3*"
+test shield-ties-short-segment "a segment with room for barely two tie stacks gets one, clean in Magic's full DRC" -body {
+    bpk::shield_route strial_route_min -layer m3 -planes 1 -width 0.775 -space 0.52 -swidth 0.98 \
+        -path {0 0 0 -4.615 -6.95 -4.615}
+    bpk_test::drc_count_gds strial_route_min
+} -result 0
+
 # ---- planes wider than 3 um keep the wide-metal spacing between legs (met3.3d on metal3,
 #      met4.5b on metal4): refused at 0.3 um, drawn clean at 0.4 um; planes exactly 3.0 um
 #      wide keep the plain spacing
@@ -696,6 +711,21 @@ test shield-fault-cut-off-plane "a cut case where the layer is not drawn fails" 
     file delete $f
     set msg
 } -match glob -result "*has no metal2 over the whole cut*"
+
+# ---- the route fixture's loads, and edges found by seeded draws
+test shield-fixture-loads-meet "a fixture whose two ends' loads would meet is refused, naming -path and capm.11" -body {
+    bpk_test::error_of {bpk::shield_route_fixture strial_route_bad -layer m3 -planes 1 -width 0.75 -space 0.705 \
+        -swidth 0.61 -path {0 0 0 -23.44 30.125 -23.44 30.125 8.2 2.375 8.2}}
+} -match glob -result "*-path: the loads at the path's two ends come within 1.340 um*capm.11*"
+test shield-fixture-loads-segment "a fixture whose loads would meet another segment is refused" -body {
+    bpk_test::error_of {bpk::shield_route_fixture strial_route_bad -layer m2 -planes 1 -width 0.2 -space 0.2 \
+        -swidth 0.34 -path {0 0 30 0 30 -6 -20 -6}}
+} -match glob -result "*-path: the loads at the path's start come within 1.340 um of segment 3*"
+test shield-ties-short-segment "a segment with room for barely two tie stacks gets one, clean in Magic's full DRC" -body {
+    bpk::shield_route strial_route_min -layer m3 -planes 1 -width 0.775 -space 0.52 -swidth 0.98 \
+        -path {0 0 0 -4.615 -6.95 -4.615}
+    bpk_test::drc_count_gds strial_route_min
+} -result 0
 
 # ---- planes wider than 3 um keep the wide-metal spacing between legs (met3.3d on metal3,
 #      met4.5b on metal4): refused at 0.3 um, drawn clean at 0.4 um; planes exactly 3.0 um
