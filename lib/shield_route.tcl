@@ -807,7 +807,9 @@ proc bpk::shield::loads {o} {
     set ix0 [expr {-$iw}]
     set v2x0 [bpk::snap_down [expr {$ix0 + ($iw - $v2) / 2}]]
     set v3x0 [bpk::snap_down [expr {$ix0 + ($iw - $v3) / 2}]]
+    # a spine wider than the wide-metal width keeps the wide spacing (met3.3d)
     set u_isl $m3s
+    if {$phi - $plo >= [bpk::rules::get m3_wide_width]} { set u_isl [bpk::rules::get m3_wide_space] }
     set u_v2  [expr {$u_isl + $m3v2}]
     set u_v3  [expr {$u_v2 + $v2 + $gap}]
     set u_top [expr {$u_v3 + $v3 + $m3v3}]
