@@ -47,27 +47,21 @@ bpk::cells::add guardring_ntapdnw_40p0x30p0_r0p5  bpk::guardring -type ntap -dnw
 bpk::cells::add guardring_ptap_120p0x80p0_r0p5    bpk::guardring -type ptap -w 120.0 -h 80.0 -width 0.5
 bpk::cells::add guardring_ntapdnw_200p0x150p0_r1p0 bpk::guardring -type ntap -dnw 1 -w 200.0 -h 150.0 -width 1.0
 
-# each ring round a device, as it is used: signoff's lvs judges these
+# each ring round a device, as it is used: signoff's lvs judges these. The small rings
+# hold one transistor; from 10 x 6 um up they hold a transmission gate (the chopper's from
+# 40 x 30 um up).
 foreach {name args} {
-    guardring_ptap_2p0x2p0_r0p29_nfet      {-type ptap -w 2.0 -h 2.0 -width 0.29}
-    guardring_ptap_10p0x6p0_r0p34_nfet     {-type ptap -w 10.0 -h 6.0 -width 0.34 -fw 1.0}
-    guardring_ptap_40p0x30p0_r0p5_nfet     {-type ptap -w 40.0 -h 30.0 -width 0.5 -fw 1.0}
-    guardring_ntap_2p0x2p0_r0p29_pfet      {-type ntap -w 2.0 -h 2.0 -width 0.29}
-    guardring_ntap_10p0x6p0_r0p34_pfet     {-type ntap -w 10.0 -h 6.0 -width 0.34 -fw 1.0}
-    guardring_ntap_40p0x30p0_r0p5_pfet     {-type ntap -w 40.0 -h 30.0 -width 0.5 -fw 1.0}
-    guardring_ntapdnw_3p0x3p0_r0p34_nfet   {-type ntap -dnw 1 -w 3.0 -h 3.0 -width 0.34}
-    guardring_ntapdnw_10p0x6p0_r0p34_nfet  {-type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34 -fw 1.0}
-    guardring_ntapdnw_40p0x30p0_r0p5_nfet  {-type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5 -fw 1.0}
-    guardring_ptap_120p0x80p0_r0p5_nfet     {-type ptap -w 120.0 -h 80.0 -width 0.5 -fw 1.0}
-    guardring_ntapdnw_200p0x150p0_r1p0_nfet {-type ntap -dnw 1 -w 200.0 -h 150.0 -width 1.0 -fw 1.0}
+    guardring_ptap_2p0x2p0_r0p29_nfet       {-type ptap -w 2.0 -h 2.0 -width 0.29}
+    guardring_ptap_10p0x6p0_r0p34_tgate     {-type ptap -w 10.0 -h 6.0 -width 0.34 -device tgate}
+    guardring_ptap_40p0x30p0_r0p5_tgate     {-type ptap -w 40.0 -h 30.0 -width 0.5 -device tgate -fw 1.0}
+    guardring_ptap_120p0x80p0_r0p5_tgate    {-type ptap -w 120.0 -h 80.0 -width 0.5 -device tgate -fw 1.0}
+    guardring_ntap_2p0x2p0_r0p29_pfet       {-type ntap -w 2.0 -h 2.0 -width 0.29}
+    guardring_ntap_10p0x6p0_r0p34_tgate     {-type ntap -w 10.0 -h 6.0 -width 0.34 -device tgate}
+    guardring_ntap_40p0x30p0_r0p5_tgate     {-type ntap -w 40.0 -h 30.0 -width 0.5 -device tgate -fw 1.0}
+    guardring_ntapdnw_3p0x3p0_r0p34_nfet    {-type ntap -dnw 1 -w 3.0 -h 3.0 -width 0.34}
+    guardring_ntapdnw_10p0x6p0_r0p34_tgate  {-type ntap -dnw 1 -w 10.0 -h 6.0 -width 0.34 -device tgate}
+    guardring_ntapdnw_40p0x30p0_r0p5_tgate  {-type ntap -dnw 1 -w 40.0 -h 30.0 -width 0.5 -device tgate -fw 1.0}
+    guardring_ntapdnw_200p0x150p0_r1p0_tgate {-type ntap -dnw 1 -w 200.0 -h 150.0 -width 1.0 -device tgate -fw 1.0}
 } {
     bpk::cells::add $name bpk::guardring_fixture {*}$args
 }
-
-# ---- diffpair_cc (issue 3): three sizes, the OTA input pair's first
-
-# ---- mirror_id (issue 3): three sizes, the path's first
-
-# ---- capmim_array (issue 4): the path's (four groups of 1 pF), a 2-group small one, a larger one
-
-# ---- shield_route and its crosstalk fixture shield_xtalk_* (issue 5)

@@ -174,19 +174,23 @@ proc bpk::guardring::result {g} {
         width_um [bpk::nm_to_um [dict get $g W]] height_um [bpk::nm_to_um [dict get $g H]]]
 }
 
-# bpk::guardring_fixture CELL ?ring options? ?-fw? ?-fl?
-# The ring as a designer uses it: a p-tap ring round an NMOS whose source and body are
+# bpk::guardring_fixture CELL ?ring options? ?-device mos|tgate? ?-fw? ?-fl?
+# The ring as a designer uses it, drawn as bpk::guardring draws it and in the same frame.
+# With -device mos (for small rings): a p-tap ring round an NMOS whose source and body are
 # the ring (VSS); an n-tap ring with its n-well filled round a PMOS whose source and body
-# are the ring (VDD); over deep n-well, an NMOS in the isolated p-well with its own p-tap
-# (VSS). The ring is drawn as bpk::guardring draws it, in the same frame; drain (D) and gate
-# (G) leave the ring on metal2, D below and G above; over deep n-well the drain is the
-# ring's VDD (a follower). Ports: VSS D G (p-tap), VDD D G (n-tap), VDD G VSS (deep n-well).
+# are the ring (VDD); over deep n-well, an NMOS follower (drain on the ring) in the isolated
+# p-well with its own p-tap (VSS). Drain (D) and gate (G) leave the ring on metal2, D below
+# and G above. Ports: VSS D G (p-tap), VDD D G (n-tap), VDD G VSS (deep n-well).
+# With -device tgate: the library's transmission gate (-fw the NMOS width, the PMOS twice
+# that, -fl the length) inside the ring; see bpk::guardring::fixture_tgate.
 proc bpk::guardring_fixture {cellname args} {
     set gen bpk::guardring_fixture
     set o [bpk::guardring::options $gen $args {
+        {device enum mos {mos tgate}}
         {fw len 0.42 fet_width_min}
         {fl len 0.15 poly_width}
     }]
+    if {[dict get $o device] eq "tgate"} { return [bpk::guardring::fixture_tgate $cellname $o] }
     set type [dict get $o type]
     set dnw [dict get $o dnw]
     set fw [dict get $o fw]
@@ -290,4 +294,157 @@ proc bpk::guardring_fixture {cellname args} {
     set sym [bpk::write_sym $cellname $ports $file $about]
     return [dict merge [bpk::guardring::result $g] \
         [dict create cell $cellname ports $ports spice $spice sym $sym]]
+}
+
+# The tgate fixture. In a p-tap ring the gate's VSS rail is strapped to the ring; in an
+# n-tap ring (and over deep n-well) the gate sits against the ring's top side, its n-well
+# merged with the ring's, and its VDD rail is strapped to the ring. A, B, EN, ENB and the
+# other supply leave the ring westward on metal2. The gate is read from its built cell, so
+# the fixture follows the tgate generator's floorplan.
+# Ports: the ring's net, A B EN ENB, then the other supply.
+proc bpk::guardring::fixture_tgate {cellname o} {
+    set gen bpk::guardring_fixture
+    set type [dict get $o type]
+    set fw [dict get $o fw]
+    set fl [dict get $o fl]
+    set tgname [bpk::tgate_name [bpk::size_tag $fw] [bpk::size_tag [expr {2 * $fw}]] [bpk::size_tag $fl]]
+    bpk::tgate $tgname -wn [bpk::nm_to_um $fw] -wp [bpk::nm_to_um [expr {2 * $fw}]] -l [bpk::nm_to_um $fl]
+    set dev [bpk::guardring::read_cell $tgname]
+    lassign [dict get $dev bbox] bx0 by0 bx1 by1
+    set ds [bpk::rules::get diff_space]
+    set nws [bpk::rules::get nwell_space]
+    set ndnw [bpk::rules::get ndiff_nwell_space]
+    set via [bpk::rules::get via1_width]
+    set m1v [bpk::rules::get m1_via1_encl_one]
+    set m2v [bpk::rules::get m2_via1_encl_one]
+
+    # the ring's geometry, without drawing it yet
+    lassign [bpk::guardring::well $o] well_out well_in
+    set tw [dict get $o width]
+    set ring [expr {$well_out + $tw + $well_in}]
+    set ti [expr {$well_out + $tw}]
+    set w [dict get $o w]
+    set h [dict get $o h]
+    set W [expr {2 * $ring + $w}]
+    set H [expr {2 * $ring + $h}]
+
+    # place the gate's bounding box (its n-well included): clear of a p-tap ring on every
+    # side; in an n-well ring against the top side, so the two wells merge, and the n-well
+    # spacing clear of the sides
+    if {$type eq "ptap"} {
+        set clear [expr {max($ds, [bpk::rules::get ptap_nwell_space])}]
+        set px [expr {$ti + $clear}]
+        set py [expr {$ti + $clear}]
+        set room_x [expr {$W - $ti - $clear - $px}]
+        set room_y [expr {$H - $ti - $clear - $py}]
+        set why_x [bpk::rules::where diff_space]
+        set why_y $why_x
+    } else {
+        set px [expr {$ring + $nws}]
+        set py [expr {$ring + $h - ($by1 - $by0)}]
+        set room_x [expr {$ring + $w - $nws - $px}]
+        set room_y [expr {$py - $ring - $ndnw + ($by1 - $by0)}]
+        set why_x [bpk::rules::where nwell_space]
+        set why_y [bpk::rules::where ndiff_nwell_space]
+    }
+    if {$bx1 - $bx0 > $room_x} {
+        error "$gen: -w: [bpk::nm_to_um $w] um leaves no room for $tgname inside the ring, [bpk::nm_to_um [expr {$bx1 - $bx0 - $room_x}]] um short (it keeps $why_x from the ring)"
+    }
+    if {$by1 - $by0 > $room_y} {
+        error "$gen: -h: [bpk::nm_to_um $h] um leaves no room for $tgname inside the ring, [bpk::nm_to_um [expr {$by1 - $by0 - $room_y}]] um short (it keeps $why_y from the ring)"
+    }
+    # the gate's own origin
+    set dx [expr {$px - $bx0}]
+    set dy [expr {$py - $by0}]
+
+    # the gate, placed and flattened into the fixture
+    set tmp ${cellname}__place
+    foreach c [list $tmp $cellname] {
+        if {[lsearch -exact [cellname list allcells] $c] >= 0} { cellname delete $c -noprompt }
+    }
+    load $tmp -silent
+    drc off
+    bpk::box_nm $px $py $px $py
+    getcell $tgname
+    flatten -nolabels $cellname
+    load $cellname -silent
+    cellname delete $tmp -noprompt
+    drc off
+    set bpk::cell $cellname
+    set bpk::ports {}
+
+    set g [bpk::guardring::draw $o]
+    set net [dict get $g net]
+    set other [expr {$net eq "VSS" ? "VDD" : "VSS"}]
+    set labels [dict get $dev labels]
+    set out [expr {$via + 2 * $m2v}]
+    proc ::bpk::guardring::at {labels name dx dy} {
+        if {![dict exists $labels $name]} { error "bpk::guardring_fixture: the tgate has no $name label" }
+        lassign [dict get $labels $name] layer x0 y0 x1 y1
+        return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    }
+
+    # the ring's supply: its rail strapped to the ring's nearer side
+    lassign [bpk::guardring::at $labels $net $dx $dy] rx0 ry0 rx1 ry1
+    if {$net eq "VSS"} {
+        bpk::paint m1 $rx0 $well_out $rx1 $ry1
+    } else {
+        bpk::paint m1 $rx0 $ry0 $rx1 [expr {$H - $well_out}]
+    }
+    # the other supply: a via1 at its rail's west end, metal2 out of the ring
+    lassign [bpk::guardring::at $labels $other $dx $dy] sx0 sy0 sx1 sy1
+    set vx0 [expr {$sx0 + $m1v}]
+    set vy0 [bpk::snap_down [expr {($sy0 + $sy1 - $via) / 2}]]
+    bpk::via1 $vx0 $vy0 [expr {$vx0 + $via}] [expr {$vy0 + $via}]
+    bpk::paint m2 [expr {-$out}] $vy0 [expr {$vx0 + $via + $m2v}] [expr {$vy0 + $via}]
+    set exits [list $other [list [expr {-$out}] $vy0 0 [expr {$vy0 + $via}]]]
+    # the tracks, out of the ring westward
+    foreach name {A B EN ENB} {
+        lassign [bpk::guardring::at $labels $name $dx $dy] x0 y0 x1 y1
+        bpk::paint m2 [expr {-$out}] $y0 $x1 $y1
+        lappend exits $name [list [expr {-$out}] $y0 0 $y1]
+    }
+    set ports [list $net]
+    foreach name [list A B EN ENB $other] {
+        bpk::pin $name m2 {*}[dict get $exits $name]
+        lappend ports $name
+    }
+    bpk::finish
+
+    set file "lib/guardring.tcl (bpk::guardring_fixture)"
+    set about "[bpk::guardring::about $o], round $tgname"
+    set spice [bpk::write_spice $cellname $ports [dict get $dev lines] $file $about]
+    set sym [bpk::write_sym $cellname $ports $file $about]
+    return [dict merge [bpk::guardring::result $g] \
+        [dict create cell $cellname ports $ports spice $spice sym $sym device $tgname]]
+}
+
+# A built cell, read back from build/mag and build/views/spice: its bounding box (nm), its
+# labels (name -> {layer x0 y0 x1 y1}) and its netlist's device lines.
+proc bpk::guardring::read_cell {name} {
+    set f [open [file join $bpk::outdir mag $name.mag] r]
+    set text [read $f]
+    close $f
+    set unit 10
+    if {[regexp -line {^magscale\s+(\d+)\s+(\d+)} $text -> num den]} { set unit [expr {10 * $num / $den}] }
+    set xs {}; set ys {}
+    set labels [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> a b c d]} {
+            lappend xs [expr {$a * $unit}] [expr {$c * $unit}]
+            lappend ys [expr {$b * $unit}] [expr {$d * $unit}]
+        }
+        if {[regexp {^[rf]label\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\S+\s+(\S+)$} $line -> l a b c d n]} {
+            dict set labels $n [list $l [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
+        }
+    }
+    if {![llength $xs]} { error "bpk::guardring_fixture: $name.mag holds no shapes" }
+    set f [open [file join $bpk::outdir views spice $name.spice] r]
+    set lines {}
+    foreach line [split [read $f] \n] {
+        if {[string match -nocase {x*} $line]} { lappend lines $line }
+    }
+    close $f
+    return [dict create bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] labels $labels lines $lines]
 }

@@ -159,10 +159,12 @@ dict for {cell call} $bpk::cells::list {
 
 # ---- seeded faults (seed 20261220): each applied to a copy of the built ring and of its
 #      fixture; the ring check and signoff's lvs on the fixture must both see it
-test guardring-fixture-lvs-control "signoff's lvs passes an unchanged fixture in the same harness" -body {
-    bpk::cells::build {guardring_ptap_10p0x6p0_r0p34_nfet}
-    bpk_test::signoff_lvs fault_control guardring_ptap_10p0x6p0_r0p34_nfet [file join $bpk_test::root build]
-} -result PASS
+foreach fixture {guardring_ntapdnw_3p0x3p0_r0p34_nfet guardring_ptap_10p0x6p0_r0p34_tgate} {
+    test guardring-fixture-lvs-control-$fixture "signoff's lvs passes the unchanged $fixture in the same harness" -body {
+        bpk::cells::build [list $fixture]
+        bpk_test::signoff_lvs fault_control $fixture [file join $bpk_test::root build]
+    } -result PASS
+}
 foreach id {m09 m12 m18 m19 m20} {
     set case [bpk_test::fault_case $id]
     set cell [dict get $case cell]
@@ -182,7 +184,7 @@ foreach id {m09 m12 m18 m19 m20} {
 test guardring-fault-wrong-place "a fault case whose label is not where it says fails" -body {
     set f [file join $bpk_test::root tests cases fault_ttrial.txt]
     set h [open $f w]
-    puts $h "cell guardring_ptap_10p0x6p0_r0p34\nfixture guardring_ptap_10p0x6p0_r0p34_nfet\nlabel VSS metal1 5.345 0.170 0 -1.455"
+    puts $h "cell guardring_ptap_10p0x6p0_r0p34\nfixture guardring_ptap_10p0x6p0_r0p34_tgate\nlabel VSS metal1 5.345 0.170 0 -1.455"
     close $h
     set msg [bpk_test::error_of {bpk_test::fault_copy ttrial guardring_ptap_10p0x6p0_r0p34}]
     file delete $f
@@ -191,7 +193,7 @@ test guardring-fault-wrong-place "a fault case whose label is not where it says 
 test guardring-fault-garbled "a fault case with an unknown line fails" -body {
     set f [file join $bpk_test::root tests cases fault_ttrial.txt]
     set h [open $f w]
-    puts $h "cell guardring_ptap_10p0x6p0_r0p34\nfixture guardring_ptap_10p0x6p0_r0p34_nfet\nlable VSS metal1 5.340 0.170 0 -1.455"
+    puts $h "cell guardring_ptap_10p0x6p0_r0p34\nfixture guardring_ptap_10p0x6p0_r0p34_tgate\nlable VSS metal1 5.340 0.170 0 -1.455"
     close $h
     set msg [bpk_test::error_of {bpk_test::fault_case ttrial}]
     file delete $f
@@ -228,6 +230,12 @@ test guardring-implant-gap-closed "0.62 um (the gap closed in the GDS), 0.63 um 
 test guardring-fixture-too-narrow "a fixture whose box is too narrow for its device is refused, naming -w" -body {
     bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ptap -w 0.41 -h 4.0 -width 0.29}
 } -match glob -result "*-w: 0.410 um leaves no room for the device*diff/tap.3*"
+test guardring-fixture-tgate-narrow "a box too narrow for the transmission gate is refused, naming -w" -body {
+    bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ntap -w 3.0 -h 6.0 -width 0.34 -device tgate}
+} -match glob -result "*-w: 3.000 um leaves no room for tgate_n0p42_p0p84_l0p15*nwell.2a*"
+test guardring-fixture-tgate-low "a box too low for the transmission gate is refused, naming -h" -body {
+    bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ptap -w 10.0 -h 4.0 -width 0.34 -device tgate}
+} -match glob -result "*-h: 4.000 um leaves no room for tgate_n0p42_p0p84_l0p15*diff/tap.3*"
 test guardring-fixture-too-small "a fixture whose box cannot hold its device is refused, naming -h" -body {
     bpk_test::error_of {bpk::guardring_fixture ttrial_ring_bad -type ptap -w 2.0 -h 0.5 -width 0.29}
 } -match glob -result "*-h*no room for the device*met1.2*"

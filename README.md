@@ -48,7 +48,7 @@ cross-checks only), and `signoff`.
 | generator | draws | parameters | cells | figures (run) |
 |---|---|---|---|---|
 | `bpk::tgate` | NMOS and PMOS in parallel between A and B; EN/ENB gate tracks; p-tap VSS and n-tap VDD rails | `-wn -wp` (total, um), `-l`, `-nf` | `tgate_n0p42_p0p84_l0p15`, `tgate_n1p0_p2p0_l0p15` (the chopper's), `tgate_n2p0_p4p0_l0p15_nf2` | `tgate_ron` worst 149.6 kΩ ≤ 200 at ss, 0 °C, 1.62 V; 2.39 to 149.6 kΩ over the 18 points (`signoff run signoff/primitives.toml`, extracted, 18 points) |
-| `bpk::guardring` (and the fixture `bpk::guardring_fixture`) | closed p-tap ring, n-tap ring in n-well, or n-tap ring over deep n-well, li and metal1 strapped; the fixture holds the ring round a device as it is used: an NMOS with source and body on a p-tap ring, a PMOS in an n-tap ring whose well it fills, an NMOS follower (drain on the ring) in the isolated p-well of a deep n-well ring, with its own p-tap | `-type ptap\|ntap`, `-dnw 0\|1`, `-w -h` (inner box; inside a p-tap ring the metal1 hole is at least 0.14 µm², met1.7, and no side leaves a p+ implant gap under 0.38 µm that the GDS keeps, psdm.1), `-width`; fixture `-fw -fl` (the device) | `guardring_{ptap,ntap,ntapdnw}_*`, three sizes each and two larger (`guardring_ptap_120p0x80p0_r0p5`, `guardring_ntapdnw_200p0x150p0_r1p0`), each signed off inside its fixture (`…_nfet`, `…_pfet`) | drc, lvs and pex clean on all 11 fixtures; wiring 0.84 fF (p-tap, 2 × 2 µm) to 7447 fF (deep n-well, 200 × 150 µm) (`signoff run -j 2 signoff/primitives.toml --only drc,lvs,pex`) |
+| `bpk::guardring` (and the fixture `bpk::guardring_fixture`) | closed p-tap ring, n-tap ring in n-well, or n-tap ring over deep n-well, li and metal1 strapped; the fixture holds the ring round a device as it is used: from 10 × 6 µm up the library's transmission gate (its VSS rail strapped to a p-tap ring; in an n-tap ring against the top side, its n-well merged with the ring's and its VDD rail strapped to it), in smaller rings one transistor whose body is the ring (an NMOS follower in the isolated p-well of a deep n-well ring) | `-type ptap\|ntap`, `-dnw 0\|1`, `-w -h` (inner box; inside a p-tap ring the metal1 hole is at least 0.14 µm², met1.7, and no side leaves a p+ implant gap under 0.38 µm that the GDS keeps, psdm.1), `-width`; fixture `-device mos\|tgate`, `-fw -fl` (the NMOS width and the length) | `guardring_{ptap,ntap,ntapdnw}_*`, three sizes each and two larger (`guardring_ptap_120p0x80p0_r0p5`, `guardring_ntapdnw_200p0x150p0_r1p0`), each signed off inside its fixture (`…_tgate`, or `…_nfet`, `…_pfet` for the smallest) | drc, lvs and pex clean on all 11 fixtures; wiring 0.84 fF (p-tap, 2 × 2 µm) to 7429 fF (deep n-well, 200 × 150 µm) (`signoff run -j 2 signoff/primitives.toml --only drc,lvs,pex`) |
 | `bpk::diffpair_cc` | two matched devices A and B in two rows, row 1 the same both ways (ABBA…), row 2 with A and B exchanged; dummies at every row end; a half turn maps the cell onto itself with A and B exchanged, so both see the same wiring | `-type n\|p`, `-w` (a finger), `-l`, `-nf` (a device, a multiple of 8), `-dummies`, `-pattern` | `diffpair_cc_n_w1p0_l0p5_nf8` (the OTA input pair, provisional until the OTA sizing), `diffpair_cc_n_w0p5_l0p15_nf8`, `diffpair_cc_p_w2p0_l1p0_nf16` | `diffpair_offset` (stretch): mean ± 3σ of 40 samples −9.43 to +10.70 mV at tt; DA and DB extracted wiring equal (`signoff run signoff/primitives.toml`) |
 | `bpk::mirror_id` | a reference and k outputs interdigitated in one row, symmetric about its centre, dummies at both ends, one gate bar | `-type n\|p`, `-w`, `-l`, `-ratio {r0 … rk}`, `-unit` (fingers a ratio step, even), `-dummies` | `mirror_id_n_w1p0_l2p0_r1x1x1_u4` (the path's 1:1:1), `mirror_id_n_w0p5_l0p5_r1x4_u2`, `mirror_id_p_w2p0_l1p0_r4x1x1x1_u2` | `mirror_ratio_error` worst 7.9e-10 % ≤ 1 at ss, 0 °C, 1.62 V (`signoff run signoff/primitives.toml`, extracted, 18 points); nominal models, so the figure holds no mismatch |
 | `bpk::capmim_array` | equal `cap_mim_m3_1` units, groups in a common-centroid pattern, a ring of dummy units, bottom plates out on the west edge, top plates on the east | `-w -l` (unit, 2 to 20 µm), `-rows -cols`, `-groups {n …}`, `-dummies 0–2`, `-tie` | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` (the path's four 1 pF groups), `capmim_array_2x2_g2_2_w6p0_l4p0`, `capmim_array_5x5_g1_4_8_12_w8p0_l8p0` | `cap_ratio_error` worst 0.104 % ≤ 0.5 at ff, 0 °C, 1.62 V; 0.081 to 0.104 % (`signoff run signoff/primitives.toml`, extracted, 18 points); about 1040 fF a group at tt |
