@@ -1,58 +1,4 @@
-# bpk::shield_route: a shielded differential pair (P, N) along a Manhattan path, and
-# bpk::shield_xtalk: the crosstalk fixture of the shield_crosstalk row, drawn by the same code.
-#
-# Cross-section, looking along the path (u is the offset to the left of the direction of
-# travel, the centreline at u = 0):
-#
-#       u = +W/2  SHIELD   -swidth wide, on -layer
-#                 space    -space
-#                 P        -width
-#                 space
-#                 N        -width
-#                 space
-#       u = -W/2  SHIELD   -swidth
-#
-#   W = 2 swidth + 2 width + 3 space; left out, -width and -space are the route layer's
-#   minimum width and spacing and -swidth the narrowest wire that holds its vias. With
-#   -planes 1 (the default), a plane of SHIELD on the layer below
-#   and one on the layer above cover the whole width W; via stacks (lower via, then upper
-#   via, side by side along the wire) tie each shield wire to both planes at both ends of the
-#   path and at most -tie apart between them. With -planes 0, a strap on the layer below
-#   crosses under the pair at each end and a via ties each shield wire to it.
-#   Route layers: m2 (planes m1, m3) or m3 (planes m2, m4).
-#
-# Bends: every wire keeps its offset, so the shields stay continuous and every spacing holds
-# through a bend (the wires turn as concentric L shapes with square corners).
-#
-# Ports: P N SHIELD, labelled at both ends of the path on -layer (P and N on their wires,
-# SHIELD on both shield wires), so the path ties the shield to its ground at either end.
-#
-# The fixture (bpk::shield_xtalk) is the same cross-section, straight and -length long
-# (100 um for the row), with a VICTIM wire on -layer at -vspace (the layer's minimum space
-# by default) outside each shield: VICTIM_P on the P side, VICTIM_N on the N side. Each
-# victim is an integrator node: it ends on its own MiM load (sky130_fd_pr__cap_mim_m3_1,
-# -loadunits units of -loadw x -loadl, 1 pF for the row), top plate the victim, bottom plate
-# SHIELD, placed beyond the path's start (x < 0), outside the shield planes.
-# Ports: P N SHIELD VICTIM_P VICTIM_N.
-#
-# Floorplan of the loads (the P side; the N side is its mirror below the route):
-#
-#          | MiM P: units in a row along x on one metal3 bottom  |    | via3 + m4 |
-#          | plate (SHIELD); one metal4 top plate over them <====|====| m3 island |
-#          |                                        (m4 stub)    |    | via2      |
-#          |                                                     |    | m2 leg    |
-#   y = phi+------------- metal3 spine (SHIELD) -----------------+----+-----------+ VICTIM_P (m2) ...
-#          |  joins both bottom plates to the metal3 plane;      [SHIELD label]  | planes, P, N ...
-#   y = plo+-------------------------------------------------------------------------+
-#                                                                              x = 0
-#   The victim's via stack (m2 leg, via2, metal3 island, via3, metal4) sits just west of
-#   x = 0, the metal3 spacing off the spine and capm.11 off the caps; the metal4 stub runs
-#   west from it onto the top plate. Top plate on the victim: the grounded bottom plate
-#   lies between the victim's cap and the substrate. Without planes the spine reaches over
-#   the shield wires' ends and a via2 drops onto each.
-#   SHIELD is labelled once, on the spine's east end beside the planes, so the one point
-#   where a bench ties it to ground is the loads' own ground (the route labels it at both
-#   ends of both shield wires; the fixture's shield wires carry no label).
+# Shielded differential routes, their fixture and the crosstalk fixture
 
 namespace eval bpk::shield {
     # the route layer's neighbours: the plane layers and the vias that tie them to the shield
@@ -101,6 +47,23 @@ proc bpk::shield::layers {layer} {
 
 # ---------------------------------------------------------------- cross-section
 
+# The cross-section, looking along the path (u to the left of the direction of travel,
+# the centreline at u = 0):
+#
+#       u = +W/2  SHIELD   -swidth wide, on -layer
+#                 space    -space
+#                 P        -width
+#                 space
+#                 N        -width
+#                 space
+#       u = -W/2  SHIELD   -swidth
+#
+# Left out, -width and -space take the route layer's minimum and -swidth the narrowest wire
+# that holds its vias. With planes, SHIELD also covers the whole width W on the layers below
+# and above, tied to both shield wires by via stacks at both ends and at most -tie apart;
+# without, a strap on the layer below crosses under the pair at each end. Bends keep every
+# wire's offset, so the wires turn as concentric L shapes and every spacing holds.
+#
 # Parse and check the cross-section options shared by the route and the fixture. Returns
 # the option dict with these added: bands {net ulo uhi ...} on the route layer, plane
 # {ulo uhi}, W, the stack's sizes (stack_len, stack_gap, vias), the smallest shield width.
@@ -164,10 +127,17 @@ proc bpk::shield::section {gen o {given {}} {extra {}}} {
     set lab [expr {max($w, $sw)}]
     set end_zone [expr {$lab + 2 * $along + $stack_len}]
     # the largest spacing of the layers drawn: bends and separate legs keep it
+    # A plane wider than the wide-metal width takes the wide spacing (met3.3d, met4.5b).
     set space_max [bpk::rules::get ${layer}_space]
+    set space_why "${layer}_space"
     if {[dict get $o planes]} {
         foreach l [list $below $above] {
-            set space_max [expr {max($space_max, [bpk::rules::get ${l}_space])}]
+            set name ${l}_space
+            if {$W >= [bpk::rules::get ${l}_wide_width]} { set name ${l}_wide_space }
+            if {[bpk::rules::get $name] > $space_max} {
+                set space_max [bpk::rules::get $name]
+                set space_why $name
+            }
         }
     }
     dict set o below $below
@@ -184,6 +154,7 @@ proc bpk::shield::section {gen o {given {}} {extra {}}} {
     dict set o lab $lab
     dict set o end_zone $end_zone
     dict set o space_max $space_max
+    dict set o space_why $space_why
     return $o
 }
 
@@ -315,7 +286,7 @@ proc bpk::shield::check_path {gen o pts} {
         }
         if {$n == 1} { set need [expr {max($need, 2 * [dict get $o end_zone])}] }
         if {$L < $need} {
-            error "$gen: -path: segment [expr {$i + 1}] is [bpk::nm_to_um $L] um, below the [bpk::nm_to_um $need] um its bends and end stacks need"
+            error "$gen: -path: segment [expr {$i + 1}] is [bpk::nm_to_um $L] um, below the [bpk::nm_to_um $need] um its bends and end stacks need (bends keep [bpk::rules::where [dict get $o space_why]], [bpk::nm_to_um [dict get $o W]] um wide)"
         }
     }
     set rects {}
@@ -327,7 +298,7 @@ proc bpk::shield::check_path {gen o pts} {
             set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
             set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
             if {max($gx, $gy) < $smax} {
-                error "$gen: -path: segments [expr {$i + 1}] and [expr {$j + 1}] come within [bpk::nm_to_um $smax] um of each other"
+                error "$gen: -path: segments [expr {$i + 1}] and [expr {$j + 1}] come within [bpk::nm_to_um $smax] um of each other ([bpk::rules::where [dict get $o space_why]], [bpk::nm_to_um [dict get $o W]] um wide)"
             }
         }
     }
@@ -396,6 +367,9 @@ proc bpk::shield::ties {o pts} {
         set t0 [expr {$a + $along}]
         set t1 [expr {$b - $along - $len}]
         if {$t1 < $t0} continue
+        # two stacks closer than their vias' spacing become one
+        set pitch_min [expr {max($wb + [bpk::rules::get ${vb}_space], $wa + [bpk::rules::get ${va}_space])}]
+        if {$t1 - $t0 < $pitch_min} { set t1 $t0 }
         set k [expr {max(1, int(ceil(double($t1 - $t0) / $pitch)))}]
         set ts {}
         for {set j 0} {$j <= $k} {incr j} {
@@ -464,6 +438,7 @@ proc bpk::shield::about {o} {
 
 # bpk::shield_route CELL ?-path {x y ...} | -length L? ?-layer m2|m3? ?-width? ?-space?
 #     ?-swidth? ?-planes 0|1? ?-tie?
+# P, N and SHIELD are labelled at both ends of the path, so either end can ground the shield.
 proc bpk::shield_route {cellname args} {
     set gen bpk::shield_route
     set o [bpk::options $gen [list \
@@ -492,6 +467,226 @@ proc bpk::shield_route {cellname args} {
         points [lmap p $pts {lmap c $p {bpk::nm_to_um $c}}]]
 }
 
+# bpk::shield_route_fixture CELL ?route options? ?-load?
+# The route as it is used: P and N each end on a MiM load at both ends of the path (top plate
+# the wire, bottom plate SHIELD), so that lvs sees a cut or a short anywhere along it. Drawn
+# by the same code as bpk::shield_route, in the same frame; P, N and SHIELD are labelled
+# once, at the path's start (on the route squares where the route labels them).
+proc bpk::shield_route_fixture {cellname args} {
+    set gen bpk::shield_route_fixture
+    set o [bpk::options $gen [list \
+        {path   list {}} \
+        {length len  0 0} \
+        {*}[bpk::shield::section_spec] \
+        {load   len  2.5 mim_width_min mim_length_max}] $args]
+    set o [bpk::shield::section $gen $o [bpk::shield::pick $args {-width -space -swidth}]]
+    set pts [bpk::shield::path_points $gen $o]
+    bpk::shield::check_path $gen $o $pts
+
+    bpk::begin $cellname
+    bpk::shield::draw $o $pts {}
+    set boxes {}
+    foreach end {0 1} {
+        foreach b [bpk::shield::end_loads $o $pts $end] { lappend boxes [concat $b $end] }
+    }
+    bpk::shield::check_loads $gen $o $pts $boxes
+    set layer [dict get $o layer]
+    set lab [dict get $o lab]
+    foreach want {P N SHIELD} {
+        set band [lsearch -exact [dict get $o bands] $want]
+        lassign [lrange [dict get $o bands] $band+1 $band+2] ulo uhi
+        bpk::pin $want $layer {*}[bpk::shield::seg_box $pts 0 0 $lab $ulo $uhi]
+    }
+    bpk::finish
+
+    set total 0
+    for {set i 0} {$i < [llength $pts] - 1} {incr i} { incr total [bpk::shield::seg_len $pts $i] }
+    set bends [expr {[llength $pts] - 2}]
+    set ports {P N SHIELD}
+    set c [bpk::nm_to_um [dict get $o load]]
+    set file "lib/shield_route.tcl (bpk::shield_route_fixture)"
+    set about "shielded pair, [bpk::nm_to_um $total] um with $bends bends; [bpk::shield::about $o]; P and N each end on a $c x $c um MiM load at both ends"
+    set lines [list \
+        "XCP P SHIELD sky130_fd_pr__cap_mim_m3_1 W=$c L=$c MF=1 m=2" \
+        "XCN N SHIELD sky130_fd_pr__cap_mim_m3_1 W=$c L=$c MF=1 m=2"]
+    set spice [bpk::write_spice $cellname $ports $lines $file $about]
+    set sym [bpk::write_sym $cellname $ports $file $about]
+    return [dict create cell $cellname ports $ports spice $spice sym $sym \
+        length_um [bpk::nm_to_um $total] bends $bends width_um [bpk::nm_to_um [dict get $o W]]]
+}
+
+# The loads at one end of the path (END 0: the start, 1: the far end), in a frame of that
+# end: t outward from the path's end, u across as in the route. Each wire lands on a via
+# stack up to metal4 on the side away from its partner, P first, N further out, and a metal4
+# lead runs outward across u to its MiM load beside the route; each load's metal3 bottom
+# plate reaches back beside the route's end onto SHIELD (the shield wire or the metal3
+# plane, or a via2 on a metal2 shield wire without planes). Returns the boxes drawn (nm) as
+# {layer x0 y0 x1 y1 net}, for the clearance check.
+proc bpk::shield::end_loads {o pts end} {
+    set layer [dict get $o layer]
+    set n [expr {[llength $pts] - 1}]
+    if {$end == 0} {
+        set p [lindex $pts 0]
+        set d [bpk::shield::dir [lindex $pts 0] [lindex $pts 1]]
+        set out [list [expr {-[lindex $d 0]}] [expr {-[lindex $d 1]}]]
+    } else {
+        set p [lindex $pts $n]
+        set d [bpk::shield::dir [lindex $pts $n-1] [lindex $pts $n]]
+        set out $d
+    }
+    set nrm [bpk::shield::normal $d]
+    set box [list apply {{p out nrm t0 t1 u0 u1} {
+        set xs {}; set ys {}
+        foreach t [list $t0 $t1] {
+            foreach u [list $u0 $u1] {
+                lappend xs [expr {[lindex $p 0] + $t * [lindex $out 0] + $u * [lindex $nrm 0]}]
+                lappend ys [expr {[lindex $p 1] + $t * [lindex $out 1] + $u * [lindex $nrm 1]}]
+            }
+        }
+        list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+    }} $p $out $nrm]
+
+    # rules
+    set v2 [bpk::rules::get via2_width]
+    set v3 [bpk::rules::get via3_width]
+    set m2v2 [bpk::rules::get m2_via2_encl_one]
+    set m3v2 [bpk::rules::get m3_via2_encl]
+    set m3v3 [bpk::rules::get m3_via3_encl_one]
+    set m4v3 [bpk::rules::get m4_via3_encl]
+    set gap [expr {max([bpk::rules::get via2_space], [bpk::rules::get via3_space])}]
+    set m3e [bpk::rules::get m3_mim_encl]
+    set capm11 [bpk::rules::get mim_m3_space]
+    set lw [dict get $o load]
+    # the farthest any wire end keeps from the route's end: the largest spacing, wide
+    # metal included, plus the largest enclosure
+    set far [dict get $o space_max]
+    foreach l {m2 m3 m4} {
+        set far [expr {max($far, [bpk::rules::get ${l}_space])}]
+        if {[dict get $o W] >= [bpk::rules::get ${l}_wide_width]} {
+            set far [expr {max($far, [bpk::rules::get ${l}_wide_space])}]
+        }
+    }
+    set enc [expr {max($m2v2, $m3v2, $m3v3, $m4v3)}]
+    # the stack along t: via2 then via3 (a metal3 route needs via3 only)
+    if {$layer eq "m2"} {
+        set stack_t [expr {$m2v2 + $v2 + $gap + $v3 + $m3v3}]
+    } else {
+        set stack_t [expr {$m3v3 + $v3 + $m3v3}]
+    }
+    set pitch_t [expr {$stack_t + $far + $enc}]
+    set lab [dict get $o lab]
+    set neck [expr {max($lab, $v2 + 2 * $m2v2)}]
+
+    set drawn {}
+    set paint [list apply {{box layer t0 t1 u0 u1 net} {
+        set r [{*}$box $t0 $t1 $u0 $u1]
+        bpk::paint $layer {*}$r
+        return [list [list $layer {*}$r $net]]
+    }} $box]
+    lassign [dict get $o plane] plo phi
+    foreach {net ulo uhi} [dict get $o bands] {
+        if {$net eq "P"} { set wire(P) [list $ulo $uhi] }
+        if {$net eq "N"} { set wire(N) [list $ulo $uhi] }
+    }
+    set k 0
+    foreach {net sense} {P 1 N -1} {
+        # v runs away from the partner wire: u = sense * v
+        lassign $wire($net) ulo uhi
+        set vin [expr {$sense > 0 ? $ulo : -$uhi}]
+        set vout [expr {$sense > 0 ? $uhi : -$ulo}]
+        set vedge [expr {$sense > 0 ? $phi : -$plo}]
+        set U [list apply {{s v0 v1} {
+            set a [expr {$s * $v0}]; set b [expr {$s * $v1}]
+            list [expr {min($a, $b)}] [expr {max($a, $b)}]
+        }} $sense]
+        set ta [expr {$far + $enc + $k * $pitch_t}]
+        incr k
+        # the wire runs on to its stack
+        lappend drawn {*}[{*}$paint $layer 0 $ta {*}[{*}$U $vin $vout] $net]
+        if {$layer eq "m2"} {
+            # metal2 pad, via2, metal3 island, via3
+            set t2 [expr {$ta + $m2v2}]
+            lappend drawn {*}[{*}$paint m2 $ta [expr {$t2 + $v2 + $m2v2}] {*}[{*}$U $vin [expr {max($vout, $vin + $v2)}]] $net]
+            bpk::paint via2 {*}[{*}$box $t2 [expr {$t2 + $v2}] {*}[{*}$U $vin [expr {$vin + $v2}]]]
+            set t3 [expr {$t2 + $v2 + $gap}]
+            set iv0 [expr {$vin - $m3v2}]
+            set iv1 [expr {$vin + max($v2 + $m3v2, $v3)}]
+            lappend drawn {*}[{*}$paint m3 [expr {$t2 - $m3v2}] [expr {$t3 + $v3 + $m3v3}] {*}[{*}$U $iv0 $iv1] $net]
+        } else {
+            set t3 [expr {$ta + $m3v3}]
+            set iv0 $vin
+            set iv1 [expr {max($vout, $vin + $v3)}]
+            lappend drawn {*}[{*}$paint m3 $ta [expr {$t3 + $v3 + $m3v3}] {*}[{*}$U $iv0 $iv1] $net]
+        }
+        bpk::paint via3 {*}[{*}$box $t3 [expr {$t3 + $v3}] {*}[{*}$U $vin [expr {$vin + $v3}]]]
+        # the load beside the route, capm.11 clear of the wire's own metal3
+        set c0 [expr {max($iv1, $vedge) + $capm11}]
+        set tl0 [expr {$t3 - $m4v3}]
+        set tl1 [expr {$t3 + $v3 + $m4v3}]
+        set tc0 [expr {max(-$neck + $m3e, ($tl0 + $tl1) / 2 - $lw / 2)}]
+        set tc0 [bpk::snap_down $tc0]
+        lassign [{*}$U $c0 [expr {$c0 + $lw}]] cu0 cu1
+        set cap [{*}$box $tc0 [expr {$tc0 + $lw}] $cu0 $cu1]
+        set top [bpk::capmim::unit {*}$cap $m3e]
+        lappend drawn [list m3 {*}[{*}$box [expr {$tc0 - $m3e}] [expr {$tc0 + $lw + $m3e}] \
+            {*}[{*}$U [expr {$c0 - $m3e}] [expr {$c0 + $lw + $m3e}]]] SHIELD]
+        # the metal4 lead from the via3 onto the top plate
+        lappend drawn {*}[{*}$paint m4 $tl0 $tl1 {*}[{*}$U [expr {$vin - $m4v3}] [expr {$c0 + $lw / 2}]] $net]
+        # the bottom plate's neck back beside the route's end, onto SHIELD
+        set nv0 $vedge
+        if {$layer eq "m2" && ![dict get $o planes]} { set nv0 [expr {$vedge - [dict get $o swidth] - $m3v2}] }
+        lappend drawn {*}[{*}$paint m3 [expr {-$neck}] 0 {*}[{*}$U $nv0 [expr {$c0 + $lw / 2}]] SHIELD]
+        if {$tc0 > 0} {
+            # on out to a load that starts past the route's end, clear of the wire's stack
+            lappend drawn {*}[{*}$paint m3 0 $tc0 {*}[{*}$U [expr {max($vedge, $iv1 + $far)}] [expr {$c0 + $lw / 2}]] SHIELD]
+        }
+        if {$layer eq "m2" && ![dict get $o planes]} {
+            # a via2 from the metal2 shield wire, which widens outward under the neck
+            set sv0 [expr {$vedge - [dict get $o swidth]}]
+            set sv1 [expr {max($vedge, $sv0 + $v2)}]
+            lappend drawn {*}[{*}$paint m2 [expr {-$neck}] 0 {*}[{*}$U $sv0 $sv1] SHIELD]
+            bpk::paint via2 {*}[{*}$box [expr {-$neck + $m2v2}] [expr {-$neck + $m2v2 + $v2}] {*}[{*}$U $sv0 [expr {$sv0 + $v2}]]]
+        }
+    }
+    return $drawn
+}
+
+# Every box drawn at an end stays clear of the route's other segments (the end's own
+# segment is the one its loads sit beside) and of the other end's boxes: the largest
+# spacing, or capm.11 for metal3.
+proc bpk::shield::check_loads {gen o pts boxes} {
+    set n [expr {[llength $pts] - 1}]
+    lassign [dict get $o plane] plo phi
+    set need [expr {max([dict get $o space_max], [bpk::rules::get mim_m3_space])}]
+    foreach b $boxes {
+        lassign $b layer x0 y0 x1 y1 net end
+        for {set i 0} {$i < $n} {incr i} {
+            if {($end == 0 && $i == 0) || ($end == 1 && $i == $n - 1)} continue
+            lassign [bpk::shield::band_rect $pts $i $plo $phi] a b2 c d
+            set gx [expr {max($a - $x1, $x0 - $c)}]
+            set gy [expr {max($b2 - $y1, $y0 - $d)}]
+            if {max($gx, $gy) < $need} {
+                error "$gen: -path: the loads at the path's [expr {$end ? "end" : "start"}] come within [bpk::nm_to_um $need] um of segment [expr {$i + 1}] ([bpk::rules::where mim_m3_space])"
+            }
+        }
+        # and of the other end's loads
+        if {$end == 1} continue
+        foreach other $boxes {
+            lassign $other - a b2 c d - end2
+            if {$end2 != 1} continue
+            if {max($a - $x1, $x0 - $c, $b2 - $y1, $y0 - $d) < $need} {
+                error "$gen: -path: the loads at the path's two ends come within [bpk::nm_to_um $need] um of each other ([bpk::rules::where mim_m3_space])"
+            }
+        }
+    }
+}
+
+# The crosstalk fixture of the shield_crosstalk row: the route's cross-section straight and
+# -length long (100 um for the row), with a victim wire at -vspace outside each shield
+# (VICTIM_P on the P side). Each victim is an integrator node and ends on its own MiM load,
+# top plate the victim, so the grounded bottom plate lies between it and the substrate.
+#
 # bpk::shield_xtalk CELL ?-length L? ?cross-section options? ?-vspace? ?-vwidth?
 #     ?-loadw? ?-loadl? ?-loadunits?
 # The route straight along x from (0, 0), with a victim wire outside each shield, each
@@ -566,7 +761,22 @@ proc bpk::shield_xtalk {cellname args} {
         load_caps_um [dict get $load caps] stack_x_um [dict get $load stack_x]]
 }
 
-# The fixture's two MiM loads and their wiring (floorplan at the top of this file), in the
+# Floorplan of the loads, the P side (the N side is its mirror below the route):
+#
+#          | MiM P: units in a row along x on one metal3 bottom  |    | via3 + m4 |
+#          | plate (SHIELD); one metal4 top plate over them <====|====| m3 island |
+#          |                                        (m4 stub)    |    | via2      |
+#          |                                                     |    | m2 leg    |
+#   y = phi+------------- metal3 spine (SHIELD) -----------------+----+-----------+ VICTIM_P ...
+#          |  joins both bottom plates to the metal3 plane       [SHIELD label]  | planes ...
+#   y = plo+-------------------------------------------------------------------------+
+#                                                                              x = 0
+# The victim's via stack sits just west of x = 0, the metal3 spacing off the spine and
+# capm.11 off the caps. Without planes the spine reaches over the shield wires' ends and a
+# via2 drops onto each. SHIELD is labelled once, on the spine beside the planes, so the one
+# point where a bench grounds it is the loads' own ground.
+#
+# The fixture's two MiM loads and their wiring, in the
 # open cell. The P side is drawn above the route, the N side mirrored below it: a side's
 # distances are taken outward from the plane's edge (u), its y = edge + sense * u.
 # Returns {caps {{x0 y0 x1 y1} ...} stack_x {x0 x1} shield_pin {x0 x1}}: the caps drawn
@@ -597,7 +807,9 @@ proc bpk::shield::loads {o} {
     set ix0 [expr {-$iw}]
     set v2x0 [bpk::snap_down [expr {$ix0 + ($iw - $v2) / 2}]]
     set v3x0 [bpk::snap_down [expr {$ix0 + ($iw - $v3) / 2}]]
+    # a spine wider than the wide-metal width keeps the wide spacing (met3.3d)
     set u_isl $m3s
+    if {$phi - $plo >= [bpk::rules::get m3_wide_width]} { set u_isl [bpk::rules::get m3_wide_space] }
     set u_v2  [expr {$u_isl + $m3v2}]
     set u_v3  [expr {$u_v2 + $v2 + $gap}]
     set u_top [expr {$u_v3 + $v3 + $m3v3}]
