@@ -46,8 +46,8 @@ namespace eval gm_sizing {
                    nets {A VR B SR EN VR ENB VDD VDD VDD VSS VSS}}
         replica   {generator bpk::mirror_id -type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2
                    nets {D0 VDD D1 VDD G VCM S SR B VSS}}
-        pbias     {generator bpk::mirror_id -type p -w 0.5 -l 2.0 -ratio {16 16 45 45 8} -unit 2
-                   nets {D0 PG D1 VR D2 D1 D3 D2 D4 VCG G PG S VDD B VDD}}
+        pbias     {generator bpk::mirror_id -type p -w 0.5 -l 2.0 -ratio {16 16 45 45 8 8} -unit 2
+                   nets {D0 PG D1 VR D2 D1 D3 D2 D4 VCG D5 NC G PG S VDD B VDD}}
         vcg_upper {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {6 6} -unit 2
                    nets {D0 VCG D1 VCG G VCG S VCGL B VSS}}
         vcg_lower {generator bpk::mirror_id -type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2
@@ -66,18 +66,19 @@ namespace eval gm_sizing {
                    nets {A OAP|OAN B GMAP|GMAN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
         unchop_b  {generator bpk::tgate -wn 0.42 -wp 0.84 -l 0.15 count 4
                    nets {A OBP|OBN B GMBP|GMBN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
-        cmfb_a    {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
-                   nets {DA CMA DB VDD GA GMAP|GMAN GB VCM S CTA B VSS}}
-        cmfb_b    {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
-                   nets {DA CMB DB VDD GA GMBP|GMBN GB VCM S CTB B VSS}}
+        cmfb_bias {generator bpk::mirror_id -type n -w 1.0 -l 4.0 -ratio {2 1 1 1 1} -unit 2
+                   nets {D0 NC D1 CTAP D2 CTAN D3 CTBP D4 CTBN G NC S VSS B VSS}}
+        cmfb_ap   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
+                   nets {DA CMA DB VDD GA GMAP GB VCM S CTAP B VSS}}
+        cmfb_an   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
+                   nets {DA CMA DB VDD GA GMAN GB VCM S CTAN B VSS}}
+        cmfb_bp   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
+                   nets {DA CMB DB VDD GA GMBP GB VCM S CTBP B VSS}}
+        cmfb_bn   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
+                   nets {DA CMB DB VDD GA GMBN GB VCM S CTBN B VSS}}
     }
-    # currents set by the design (A): the tails from IBIAS through the tail mirror, the
-    # PMOS bias from its own NMOS branch, the share's DC margin over the peak signal
-    variable bias {
-        i_tail 4e-6 i_replica_tail 2e-6 i_pbias_ref 1e-6 i_d 1e-6 i_p 2.8125e-6
-        i_cmfb 0.25e-6 i_vcg 0.25e-6 share_margin 1.12
-        vcg_above_vcm 0.4
-    }
+    # currents the tail and PMOS mirrors set (A); the shares carry their difference
+    variable bias {i_tail 4e-6 i_p 2.8125e-6}
     # bench-only elements of the core run, and the parasitics the leak term needs
     variable unchop_node_f 6e-15
     variable vg_wire_f 20e-15
@@ -568,8 +569,9 @@ proc gm_sizing::core_deck {corner workdir} {
     }
     set share [share_current]
     append text "ICMA CMA 0 $share\nICMB CMB 0 $share\n"
+    foreach tail {CTAP CTAN CTBP CTBN} { append text "V$tail $tail VDD 0\n" }
     dict for {name spec} $design {
-        if {[string match cmfb_* $name]} continue
+        if {[string match cmfb_?? $name]} continue
         foreach line [device_lines $name $spec] { append text "$line\n" }
     }
     # lone units for the noise factors: a share at its DC, an output source at its DC
@@ -641,7 +643,10 @@ proc gm_sizing::run_core {corner workdir} {
     puts -nonewline $f [core_deck $corner $workdir]
     close $f
     if {[auto_execok ngspice] eq ""} { error "gm_sizing: ngspice is not installed" }
-    catch {exec ngspice -b $deck 2>@1} out
+    set here [pwd]
+    cd $workdir
+    catch {exec ngspice -b [file tail $deck] 2>@1} out
+    cd $here
     set log [open [file join $workdir $corner.log] w]
     puts $log $out
     close $log
@@ -812,9 +817,8 @@ proc gm_sizing::corner_figures {corner r weights} {
     dict set f offset_chopped [expr {$i_os * [sign_rms chopped] / $c}]
     dict set f offset_bench [expr {$i_os * [offset_bench_weight] / $c}]
 
-    # supply: the bench's VDD less its CMFB stand-ins, plus CMFB and IBIAS
-    set cmfb [expr {4 * [dict get $bias i_cmfb] + 2 * [dict get $bias i_cmfb]}]
-    dict set f current [expr {[dict get $r idd] - 2 * $share + $cmfb + $::gm_sizing::ibias}]
+    # supply: the bench's VDD (CMFB tails drawn from it) less its CMFB stand-ins, plus IBIAS
+    dict set f current [expr {[dict get $r idd] - 2 * [share_current] + $::gm_sizing::ibias}]
     dict set f nodes [dict filter $r key node_*]
     return $f
 }
