@@ -134,6 +134,9 @@ namespace eval frame_timing {
     variable record_tail 0.5e-6          ;# s after the last sample
     variable pi [expr {acos(-1.0)}]
     variable control_pairs {INTA INTA_B RSTA RSTA_B INTB INTB_B RSTB RSTB_B}
+    # CHOP: the transconductor's chopper clock, whole periods a chip, high for the first
+    # half period after every chip boundary
+    variable chop_periods 4
 }
 
 # ---------------------------------------------------------------------------
@@ -693,7 +696,55 @@ proc frame_timing::controls {fr sched chips} {
     dict set ctl PHI $phi
     dict set ctl PHIB [complement $phi]
     dict set ctl CLK [pwl_points 0 $clk_edges $t_stop $trise]
+    set chop [chop_points $t_chip $t_lead $t_stop $trise]
+    dict set ctl CHOP $chop
+    dict set ctl CHOPB [complement $chop]
     return $ctl
+}
+
+proc frame_timing::chop_points {t_chip t_lead t_stop trise {periods {}}} {
+    # CHOP over the whole record, on the chip grid (which runs on before window 0)
+    variable chop_periods
+    if {$periods eq ""} { set periods $chop_periods }
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "frame_timing: CHOP periods a chip \"$periods\" is not a positive whole number"
+    }
+    set half [expr {$t_chip / (2.0 * $periods)}]
+    set first [expr {int(floor(-$t_lead / $half))}]
+    set initial [expr {$first % 2 ? 0 : 1}]
+    set edges {}
+    for {set k [expr {$first + 1}]} {$t_lead + $k * $half < $t_stop - $trise} {incr k} {
+        lappend edges [list [expr {$t_lead + $k * $half}] [expr {$k % 2 ? 0 : 1}]]
+    }
+    return [pwl_points $initial $edges $t_stop $trise]
+}
+
+proc frame_timing::check_chop_grid {fr sched ctl {periods {}}} {
+    # every CHOP crossing on the chip grid: a whole number of CHOP half periods after a
+    # chip boundary, rising on the boundary itself; returns the number of edges checked
+    variable chop_periods
+    variable time_tolerance
+    if {$periods eq ""} { set periods $chop_periods }
+    if {![dict exists $ctl CHOP]} { error "frame_timing: controls: CHOP is missing" }
+    set t_chip [expr {[dict get $fr T] / [dict get $fr n_chips]}]
+    set half [expr {$t_chip / (2.0 * $periods)}]
+    set t_lead [dict get $sched t_lead]
+    set count 0
+    foreach c [crossings [dict get $ctl CHOP]] {
+        lassign $c t rising
+        set k [expr {round(($t - $t_lead) / $half)}]
+        if {abs($t - $t_lead - $k * $half) > $time_tolerance} {
+            error [format "frame_timing: controls: CHOP edge at t = %.9g s is off the chip grid (%.3g ns from its nearest grid point)" \
+                       $t [expr {($t - $t_lead - $k * $half) * 1e9}]]
+        }
+        if {($k % 2 == 0) != $rising} {
+            error [format "frame_timing: controls: CHOP %s at t = %.9g s, where the chip grid has it %s" \
+                       [expr {$rising ? "rises" : "falls"}] $t [expr {$rising ? "falling" : "rising"}]]
+        }
+        incr count
+    }
+    if {$count == 0} { error "frame_timing: controls: CHOP has no edges" }
+    return $count
 }
 
 proc frame_timing::pwl_value {points t} {
@@ -748,7 +799,7 @@ proc frame_timing::check_controls {fr sched ctl args} {
     set reset_min [expr {[dict get $opts reset_us] * 1e-6}]
     set dead_min [expr {[dict get $opts dead_us] * 1e-6}]
     set tol $time_tolerance
-    foreach sig [concat $control_pairs PHI PHIB] {
+    foreach sig [concat $control_pairs PHI PHIB CHOP CHOPB] {
         if {![dict exists $ctl $sig]} {error "frame_timing: controls: $sig is missing"}
         set pts [dict get $ctl $sig]
         if {[llength $pts] < 4 || [llength $pts] % 2} {
@@ -765,7 +816,7 @@ proc frame_timing::check_controls {fr sched ctl args} {
     }
     # complementary at every breakpoint of either signal and between them
     set checked_points 0
-    foreach {x xb} [concat $control_pairs PHI PHIB] {
+    foreach {x xb} [concat $control_pairs PHI PHIB CHOP CHOPB] {
         set times {}
         foreach {t v} [dict get $ctl $x] {lappend times $t}
         foreach {t v} [dict get $ctl $xb] {lappend times $t}
@@ -799,7 +850,7 @@ proc frame_timing::check_controls {fr sched ctl args} {
             incr checked_points
         }
     }
-    set result [dict create checked_points $checked_points]
+    set result [dict create checked_points $checked_points chop_edges [check_chop_grid $fr $sched $ctl]]
     set windows {}
     foreach side {A B} {
         set int [dict get $ctl INT$side]
@@ -991,6 +1042,9 @@ proc frame_timing::figures {d} {
         lead_us [num [expr {[dict get $sc t_lead] * $us}]] us "whole reset of both before window 0" "reset + dead" \
         record_stop_us [num [expr {[dict get $sc t_stop] * $us}]] us "record end (0.5 µs after the last sample)" "record time" \
         rise_ns [num [expr {[dict get $sc trise] * 1e9}]] ns "edge ramp of every control (centred)" "option" \
+        chop_periods_per_chip $frame_timing::chop_periods periods "CHOP periods a chip (rising on every chip boundary)" "choice" \
+        chop_khz [num [expr {[dict get $fr f_chip] * $frame_timing::chop_periods * $khz}]] kHz "CHOP, the transconductor's chopper clock" "f_chip·periods" \
+        chop_half_us [num [expr {[dict get $fr t_chip] / (2.0 * $frame_timing::chop_periods) * $us}]] us "CHOP half period" "1/(2·f_CHOP)" \
         ] {
         lappend rows [list phases $name $value $unit $quantity $formula -]
     }
@@ -1128,7 +1182,7 @@ proc frame_timing::pwl_text {points header} {
 proc frame_timing::spice_controls {ctl header} {
     # subcircuit of the path's controls: 0/1 PWL sources scaled by {vdd}
     variable control_pairs
-    set ports [concat PHI PHIB $control_pairs]
+    set ports [concat PHI PHIB CHOP CHOPB $control_pairs]
     set text "* $header\n* 0/1 PWL sources scaled by E sources of gain {vdd}; one file for every supply corner\n"
     append text ".subckt cspath_controls [join $ports { }] VSS vdd=1.8\n"
     foreach sig $ports {
@@ -1182,6 +1236,9 @@ proc frame_timing::write_outputs {d dir command} {
         write_file [file join $pdir chips.txt] [chips_text $seed [dict get $p chips] $command]
         foreach sig {PHI PHIB} {
             write_file [file join $pdir $sig.pwl] [pwl_text [dict get $ctl $sig] "generated by `$command`: $sig of path $i, seed $seed"]
+        }
+        foreach sig {CHOP CHOPB} {
+            write_file [file join $pdir $sig.pwl] [pwl_text [dict get $ctl $sig] "generated by `$command`: $sig, [num $frame_timing::chop_periods] periods a chip, on the chip grid"]
         }
         set text "# generated by `$command`: PHI edges of path $i (seed $seed), VDD/2 crossings\n# time_s direction (1 rise, 0 fall)\n"
         foreach c [crossings [dict get $ctl PHI]] {append text [format "%.12g %d\n" {*}$c]}

@@ -29,7 +29,7 @@ namespace eval gm_sizing {
     variable ibias 1e-6
 
     # chopper stabilisation: CHOP periods a chip, the weighting's lower frequency
-    variable chop_periods 5
+    variable chop_periods $::frame_timing::chop_periods
     variable f_low 10.0
 
     # the design: every device as a library cell (one copy of the core, both copies' shares)

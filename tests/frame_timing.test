@@ -457,6 +457,62 @@ test frame_timing-4.13 {PHI follows the chips; chip-clock rises sit on the chip 
         [ft::close_to [expr {[lindex $rises 1] - [lindex $rises 0]}] 5e-6 1e-12] $off_grid
 } -result {0 100 1 1 0}
 
+test frame_timing-4.14 {CHOP: every edge on the chip grid, rising on every chip boundary, CHOPB its complement} -body {
+    set ctl [ft::path_controls 0x0086]
+    set t_lead [dict get $sched t_lead]
+    set t_chip [expr {[dict get $fr T] / [dict get $fr n_chips]}]
+    set half [expr {$t_chip / (2.0 * $frame_timing::chop_periods)}]
+    set edges [frame_timing::crossings [dict get $ctl CHOP]]
+    set boundary_rises 0
+    foreach c $edges {
+        lassign $c t rising
+        set j [expr {($t - $t_lead) / $t_chip}]
+        if {abs($j - round($j)) < 1e-9 && $rising} {incr boundary_rises}
+    }
+    set worst 0.0
+    foreach {t v} [dict get $ctl CHOP] {
+        set worst [expr {max($worst, abs($v + [frame_timing::pwl_value [dict get $ctl CHOPB] $t] - 1))}]
+    }
+    list [frame_timing::check_chop_grid $fr $sched $ctl] $boundary_rises \
+        [format %.3f [expr {$half * 1e6}]] $worst
+} -result {836 105 0.625 0.0}
+
+test frame_timing-4.15 {a CHOP edge 1 ns off the chip grid is refused, naming the edge} -body {
+    set ctl [ft::path_controls 0x0086]
+    # the 100th CHOP edge and its ramp moved 1 ns late in a copy
+    set c [lindex [frame_timing::crossings [dict get $ctl CHOP]] 99 0]
+    dict set ctl CHOP [ft::shift_points [dict get $ctl CHOP] [expr {$c - 1e-9}] [expr {$c + 1e-9}] 1e-9]
+    dict set ctl CHOPB [frame_timing::complement [dict get $ctl CHOP]]
+    frame_timing::check_controls $fr $sched $ctl
+} -returnCodes error -match glob -result {*CHOP edge at t = * is off the chip grid (1 ns from*}
+
+test frame_timing-4.16 {CHOP on the grid but inverted (falling on the chip boundaries) is refused at its first edge} -body {
+    set ctl [ft::path_controls 0x0086]
+    dict set ctl CHOP [frame_timing::complement [dict get $ctl CHOP]]
+    dict set ctl CHOPB [frame_timing::complement [dict get $ctl CHOPB]]
+    frame_timing::check_controls $fr $sched $ctl
+} -returnCodes error -match glob -result {*CHOP rises at t = *where the chip grid has it falling*}
+
+test frame_timing-4.17 {a CHOP held at one level, a missing CHOPB and CHOPB not its complement are refused} -body {
+    set ctl [ft::path_controls 0x0086]
+    set flat [dict replace $ctl CHOP {0 1 1e-3 1} CHOPB {0 0 1e-3 0}]
+    set nob [dict remove $ctl CHOPB]
+    set skewed [dict replace $ctl CHOPB [ft::shift_points [dict get $ctl CHOPB] 20e-6 21e-6 0.2e-9]]
+    list [catch {frame_timing::check_controls $fr $sched $flat} m1] [string match {*CHOP has no edges*} $m1] \
+        [catch {frame_timing::check_controls $fr $sched $nob} m2] [string match {*CHOPB is missing*} $m2] \
+        [catch {frame_timing::check_controls $fr $sched $skewed} m3] [string match {*CHOP and CHOPB are not complementary*} $m3]
+} -result {1 1 1 1 1 1}
+
+test frame_timing-4.18 {CHOP at 5 periods a chip (1 MHz) passes its own grid and fails the 4-period grid} -body {
+    set t_chip [expr {[dict get $fr T] / [dict get $fr n_chips]}]
+    set ctl [ft::path_controls 0x0086]
+    set five [frame_timing::chop_points $t_chip [dict get $sched t_lead] [dict get $sched t_stop] [dict get $sched trise] 5]
+    dict set ctl CHOP $five
+    list [expr {[frame_timing::check_chop_grid $fr $sched $ctl 5] > 0}] \
+        [catch {frame_timing::check_chop_grid $fr $sched $ctl 4}] \
+        [catch {frame_timing::chop_points $t_chip 0 1e-3 1e-9 0}] [catch {frame_timing::chop_points $t_chip 0 1e-3 1e-9 x}]
+} -result {1 1 1 1}
+
 # ---------------------------------------------------------------------------
 # 5. the window integral and the alias coherence
 
@@ -542,7 +598,7 @@ test frame_timing-5.9 {alias coherence is symmetric in its two tones} -body {
 # 6. files: the numbers table, the outputs, and ngspice reading the controls
 
 test frame_timing-6.1 {doc/timing.md is the script's current -markdown output, naming its command} -body {
-    set fh [open [file join $root docs timing.md] r]
+    set fh [open [file join $root doc timing.md] r]
     fconfigure $fh -encoding utf-8
     set doc [read $fh]
     close $fh
@@ -584,7 +640,7 @@ test frame_timing-6.2 {-out writes the controls, chips, windows and integ record
     exec tclsh [file join $root design frame_timing.tcl] -out $out_dir
     set missing {}
     foreach f {figures.txt windows.txt chip_clock.pwl chip_clock_edges.txt controls/INTA.pwl controls/RSTB_B.pwl
-               path0/chips.txt path3/PHI.pwl path3/PHIB.pwl path3/phi_edges.txt path3/cspath_controls.spice
+               path0/chips.txt path3/PHI.pwl path3/PHIB.pwl path3/CHOP.pwl path3/CHOPB.pwl path3/phi_edges.txt path3/cspath_controls.spice
                integ/record.txt integ/input.spice integ/cspath_controls.spice} {
         if {![file exists [file join $out_dir $f]]} {lappend missing $f}
     }
@@ -602,7 +658,7 @@ test frame_timing-6.3 {ngspice reads the controls at vdd = 1.62 V: INTA rises at
     set fh [open $deck w]
     puts $fh "* the controls include read by ngspice (a file check, no circuit)"
     puts $fh ".include [file join $out_dir path3 cspath_controls.spice]"
-    puts $fh "Xc PHI PHIB INTA INTA_B RSTA RSTA_B INTB INTB_B RSTB RSTB_B 0 cspath_controls vdd=1.62"
+    puts $fh "Xc PHI PHIB CHOP CHOPB INTA INTA_B RSTA RSTA_B INTB INTB_B RSTB RSTB_B 0 cspath_controls vdd=1.62"
     puts $fh ".control\nset num_threads=1\ntran 50n 100u"
     puts $fh "meas tran t_inta_rise when v(inta)=0.81 rise=1"
     puts $fh "meas tran t_rstb_fall when v(rstb)=0.81 fall=1"
