@@ -27,6 +27,7 @@ namespace eval gm_sizing {
     variable c_int 1e-12
     variable vcm 0.9
     variable ibias 1e-6
+    variable ota_bias 1e-6
 
     # chopper stabilisation: CHOP periods a chip, the weighting's lower frequency
     variable chop_periods $::frame_timing::chop_periods
@@ -46,8 +47,8 @@ namespace eval gm_sizing {
                    nets {A VR B SR EN VR ENB VDD VDD VDD VSS VSS}}
         replica   {generator bpk::mirror_id -type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2
                    nets {D0 VDD D1 VDD G VCM S SR B VSS}}
-        pbias     {generator bpk::mirror_id -type p -w 0.5 -l 2.0 -ratio {16 16 45 45 8 8} -unit 2
-                   nets {D0 PG D1 VR D2 D1 D3 D2 D4 VCG D5 NC G PG S VDD B VDD}}
+        pbias     {generator bpk::mirror_id -type p -w 0.5 -l 2.0 -ratio {16 16 45 45 8 8 16 16} -unit 2
+                   nets {D0 PG D1 VR D2 D1 D3 D2 D4 VCG D5 NC D6 NBA D7 NBB G PG S VDD B VDD}}
         vcg_upper {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {6 6} -unit 2
                    nets {D0 VCG D1 VCG G VCG S VCGL B VSS}}
         vcg_lower {generator bpk::mirror_id -type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2
@@ -570,6 +571,8 @@ proc gm_sizing::core_deck {corner workdir} {
     set share [share_current]
     append text "ICMA CMA 0 $share\nICMB CMB 0 $share\n"
     foreach tail {CTAP CTAN CTBP CTBN} { append text "V$tail $tail VDD 0\n" }
+    # the OTAs' bias inputs (their diodes sit near 0.6 V)
+    append text "VNBA NBA 0 0.6\nVNBB NBB 0 0.6\n"
     dict for {name spec} $design {
         if {[string match cmfb_?? $name]} continue
         foreach line [device_lines $name $spec] { append text "$line\n" }
@@ -817,8 +820,9 @@ proc gm_sizing::corner_figures {corner r weights} {
     dict set f offset_chopped [expr {$i_os * [sign_rms chopped] / $c}]
     dict set f offset_bench [expr {$i_os * [offset_bench_weight] / $c}]
 
-    # supply: the bench's VDD (CMFB tails drawn from it) less its CMFB stand-ins, plus IBIAS
-    dict set f current [expr {[dict get $r idd] - 2 * [share_current] + $::gm_sizing::ibias}]
+    # supply: the bench's VDD (CMFB tails drawn from it) less its CMFB stand-ins and the
+    # OTAs' bias inputs (counted with the OTAs), plus IBIAS
+    dict set f current [expr {[dict get $r idd] - 2 * [share_current] - 2 * $::gm_sizing::ota_bias + $::gm_sizing::ibias}]
     dict set f nodes [dict filter $r key node_*]
     return $f
 }
