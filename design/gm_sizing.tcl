@@ -1083,17 +1083,52 @@ proc gm_sizing::sizes_text {result} {
     return $text
 }
 
+proc gm_sizing::check_targets {result} {
+    # every target missed: {target corner figure limit}, in the order below
+    variable budget
+    set unmet {}
+    foreach {target key limit scale} [list \
+        current_ua current [dict get $budget current_ua] 1e6 \
+        noise_db noise_chopped_db [dict get $budget noise_db] 1 \
+        distortion_db distortion_db [dict get $budget distortion_db] 1 \
+        delay_db delay_budget_db [dict get $budget delay_db] 1] {
+        foreach corner {tt ss ff} {
+            set value [dict get $result corners $corner $key]
+            if {![string is double -strict $value]} {
+                error "gm_sizing: $target at $corner: \"$value\" is not a number"
+            }
+            set value [expr {$value * $scale}]
+            if {$value > $limit} { lappend unmet [list $target $corner $value $limit] }
+        }
+    }
+    set spread [dict get $result spread]
+    if {$spread > [dict get $budget spread]} { lappend unmet [list gm_spread ff/ss $spread [dict get $budget spread]] }
+    return $unmet
+}
+
+proc gm_sizing::require {result {targets {}}} {
+    # fails on the first missed target (all, or those named), naming it and its figure
+    foreach u [check_targets $result] {
+        lassign $u target corner value limit
+        if {[llength $targets] && $target ni $targets} continue
+        error [format "gm_sizing: target %s not met: %s reads %.2f against %g" $target $corner $value $limit]
+    }
+    return ok
+}
+
 proc gm_sizing::main {argv} {
     variable root
     variable chop_periods
     set out [file join $root design sizes gm.tcl]
     set workdir [file join $root build gm_sizing]
+    set strict 0
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set arg [lindex $argv $i]
         set value [lindex $argv [incr i]]
         switch -- $arg {
             -out { set out $value }
             -workdir { set workdir $value }
+            -strict { set strict $value }
             -chop_periods {
                 if {![string is integer -strict $value] || $value < 1} {
                     error "gm_sizing: -chop_periods \"$value\" is not a whole number of CHOP periods a chip"
@@ -1106,6 +1141,8 @@ proc gm_sizing::main {argv} {
     }
     set start [clock milliseconds]
     set result [analyse $workdir]
+    # the supply share is a hard limit: no sizes file for a design over it
+    require $result current_ua
     puts [corner_table $result]
     puts ""
     lassign [dict get $result spread_corners] hi lo
@@ -1122,11 +1159,16 @@ proc gm_sizing::main {argv} {
     puts [format "ss_noise_spread_1p23_db = %.2f dB" [dict get $wi tight_spread]]
     puts [format "ss_noise_both_db = %.2f dB" [dict get $wi both]]
     puts [format "ss_noise_class_ab_db = %.2f dB (shares at %.2f of their class-A mean current)" [dict get $wi class_ab] [dict get $wi class_ab_current_ratio]]
+    foreach u [check_targets $result] {
+        lassign $u target corner value limit
+        puts [format "unmet: %s at %s reads %.2f against %g" $target $corner $value $limit]
+    }
     file mkdir [file dirname $out]
     set f [open $out w]
     puts -nonewline $f [sizes_text $result]
     close $f
     puts "wrote $out"
+    if {$strict} { require $result }
     puts [format "run_s = %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
     return $result
 }
