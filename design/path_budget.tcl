@@ -159,7 +159,8 @@ proc path_budget::running_integral {window} {
 
 proc path_budget::leak_db {gain c_nodes c} {
     # the choppers' swapped nodes as a conductance f_swap C_p across the virtual grounds,
-    # which hold v_out/A: each swap moves C_p v_out/A (differential) off the integral
+    # which hold v_out/A: each swap takes C_p v_out/A off one integrating cap and puts it
+    # on the other, 2 C_p v_out/A of differential charge
     set rec [gm_sizing::record]
     set fr [dict get $rec frame]
     set chips [dict get $rec chips]
@@ -180,7 +181,7 @@ proc path_budget::leak_db {gain c_nodes c} {
                 set lost [expr {$lost + [dict get $c_nodes wire] * $v}]
             }
         }
-        lappend ys [expr {$x - $lost / ($gain * $c)}]
+        lappend ys [expr {$x - 2 * $lost / ($gain * $c)}]
         incr m
     }
     return [expr {-[gm_sizing::error_db $xs $ys]}]
