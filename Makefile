@@ -9,9 +9,9 @@ BENCH_SCH := $(wildcard xschem/tb_*.sch)
 BENCH_SPICE := $(patsubst xschem/%.sch,build/benches/%.spice,$(BENCH_SCH))
 CONFIGS := primitives cspath regfile
 
-.PHONY: all deps lock cells benches timing views update-views test signoff characterise clean
+.PHONY: all deps lock cells benches timing sizing views update-views test signoff characterise clean
 
-all: cells benches timing
+all: cells benches timing sizing
 
 # Tools this project needs; installs what Debian or PyPI can give, fails on the rest.
 deps:
@@ -41,13 +41,19 @@ timing:
 	@mkdir -p build/timing
 	tclsh design/frame_timing.tcl -out build/timing
 
+# Hand sizing of the path's blocks, one script a line (each writes its design/sizes/ file),
+# then the path's budgets from the sizes files.
+sizing:
+	tclsh design/gm_sizing.tcl
+	tclsh design/path_budget.tcl
+
 # Copy freshly built symbols and netlists into views/ (committed; signoff's rebuilt
 # check compares them with the next build).
 update-views: cells
 	rsync -r --delete build/views/xschem/ views/xschem/
 	rsync -r --delete build/views/spice/ views/spice/
 
-test: deps cells benches timing
+test: deps cells benches timing sizing
 	tclsh tests/all.tcl
 
 # Each configuration signed off whole; its last line decides (only SIGNOFF PASS is signed off,

@@ -57,9 +57,9 @@ namespace eval gm_sizing {
                    nets {D0 VDD D1 OAP D2 OBP G VCG S D1 B VSS}}
         divider_n {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {17 1 1} -unit 2
                    nets {D0 VDD D1 OAN D2 OBN G VCG S D2 B VSS}}
-        source_a  {generator bpk::mirror_id -type p -w 0.42 -l 18.0 -ratio {1 1 1} -unit 2
+        source_a  {generator bpk::mirror_id -type p -w 0.42 -l 18.0 -ratio {6 1 1} -unit 2
                    nets {D0 CMA D1 OAP D2 OAN G CMA S VDD B VDD}}
-        source_b  {generator bpk::mirror_id -type p -w 0.42 -l 18.0 -ratio {1 1 1} -unit 2
+        source_b  {generator bpk::mirror_id -type p -w 0.42 -l 18.0 -ratio {6 1 1} -unit 2
                    nets {D0 CMB D1 OBP D2 OBN G CMB S VDD B VDD}}
         chop_in   {generator bpk::tgate -wn 0.42 -wp 0.84 -l 0.15 count 4
                    nets {A INP|INN B GP|GN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
@@ -70,20 +70,19 @@ namespace eval gm_sizing {
         cmfb_bias {generator bpk::mirror_id -type n -w 1.0 -l 4.0 -ratio {2 1 1 1 1} -unit 2
                    nets {D0 NC D1 CTAP D2 CTAN D3 CTBP D4 CTBN G NC S VSS B VSS}}
         cmfb_ap   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
-                   nets {DA CMA DB VDD GA GMAP GB VCM S CTAP B VSS}}
+                   nets {DA VDD DB CMA GA GMAP GB VCM S CTAP B VSS}}
         cmfb_an   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
-                   nets {DA CMA DB VDD GA GMAN GB VCM S CTAN B VSS}}
+                   nets {DA VDD DB CMA GA GMAN GB VCM S CTAN B VSS}}
         cmfb_bp   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
-                   nets {DA CMB DB VDD GA GMBP GB VCM S CTBP B VSS}}
+                   nets {DA VDD DB CMB GA GMBP GB VCM S CTBP B VSS}}
         cmfb_bn   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
-                   nets {DA CMB DB VDD GA GMBN GB VCM S CTBN B VSS}}
+                   nets {DA VDD DB CMB GA GMBN GB VCM S CTBN B VSS}}
     }
     # currents the tail and PMOS mirrors set (A); the shares carry their difference
     variable bias {i_tail 4e-6 i_p 2.8125e-6}
-    # bench-only elements of the core run, and the parasitics the leak term needs
+    # an un-chopper output node: the share's and the output source's drains, four gates'
+    # diffusion and a short wire; the path budget's leak term reads it
     variable unchop_node_f 6e-15
-    variable vg_wire_f 20e-15
-    variable vg_node_f 60e-15
 
     # budgets (dB below the integ record's signal, or as named)
     variable budget {
@@ -568,8 +567,10 @@ proc gm_sizing::core_deck {corner workdir} {
     foreach side {AP AN BP BN} {
         append text "VH$side GM$side VCM 0\nH$side n[string tolower $side] 0 VH$side 1\n"
     }
-    set share [share_current]
-    append text "ICMA CMA 0 $share\nICMB CMB 0 $share\n"
+    # the CMFB stand-in: the output sources' reference at the shares' DC
+    set ratio [dict get $design source_a -ratio]
+    set reference [expr {[share_current] * [lindex $ratio 0] / double([lindex $ratio 1])}]
+    append text "ICMA CMA 0 $reference\nICMB CMB 0 $reference\n"
     foreach tail {CTAP CTAN CTBP CTBN} { append text "V$tail $tail VDD 0\n" }
     # the OTAs' bias inputs (their diodes sit near 0.6 V)
     append text "VNBA NBA 0 0.6\nVNBB NBB 0 0.6\n"
@@ -822,7 +823,9 @@ proc gm_sizing::corner_figures {corner r weights} {
 
     # supply: the bench's VDD (CMFB tails drawn from it) less its CMFB stand-ins and the
     # OTAs' bias inputs (counted with the OTAs), plus IBIAS
-    dict set f current [expr {[dict get $r idd] - 2 * [share_current] - 2 * $::gm_sizing::ota_bias + $::gm_sizing::ibias}]
+    set ratio [dict get $design source_a -ratio]
+    set reference [expr {[share_current] * [lindex $ratio 0] / double([lindex $ratio 1])}]
+    dict set f current [expr {[dict get $r idd] - 2 * $reference - 2 * $::gm_sizing::ota_bias + $::gm_sizing::ibias}]
     dict set f nodes [dict filter $r key node_*]
     return $f
 }
@@ -1054,6 +1057,7 @@ proc gm_sizing::sizes_text {result} {
         delay_corner [lindex $worst_delay 0] \
         chop_periods_per_chip $chop_periods \
         chop_mhz [format %.3f [expr {$chop_periods * 0.2}]] \
+        unchop_node_ff [format %.1f [expr {$::gm_sizing::unchop_node_f * 1e15}]] \
         ] {
         append text "    $key $value\n"
     }
@@ -1067,7 +1071,6 @@ proc gm_sizing::sizes_text {result} {
             delay_gain_pct [format %.3f [dict get $f delay_gain_pct]] \
             offset_bench_3sigma_mv [format %.3f [expr {3e3 * [dict get $f offset_bench]}]] \
             offset_current_na [format %.3f [expr {1e9 * [dict get $f i_os]}]] \
-            unchop_node_ff [format %.1f [expr {$::gm_sizing::unchop_node_f * 1e15}]] \
             ] {
             append text "    ${key}_$corner $value\n"
         }

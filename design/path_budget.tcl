@@ -15,7 +15,7 @@ namespace eval path_budget {
         distortion   -53   "Gm distortion"
         delay        -57   "delay left by CHOP (2 ns PHI skew, 0.25 ns copy mismatch)"
         ab_gain      -60   "A/B gain difference (MiM groups)"
-        offset       -61   "static output offsets"
+        offset       -61   "static output offsets (0.3 mV allowed for the layout)"
         integrator   -57   "integrator: leak, settling, charge injection"
     }
     variable total_budget_db -46.8
@@ -23,9 +23,10 @@ namespace eval path_budget {
     # (cap_ratio_error, worst of 18 points) and the layout's allowance for static offsets
     variable cap_ratio_pct 0.104
     variable offset_allowance_v 0.3e-3
-    # nodes that the choppers swap: the un-chopper's outputs at CHOP, the Gm-to-chopper wire
-    # at PHI; charge injection left by a 5 % mismatch of the integrate switches
-    variable swapped_nodes {unchop 6e-15 wire 20e-15}
+    # the Gm-to-chopper wire, swapped where PHI flips (the un-chopper's nodes, swapped at
+    # every CHOP edge, come from the Gm sizes); charge injection left by a 5 % mismatch of
+    # the integrate switches
+    variable wire_f 20e-15
     variable vg_node_f 100e-15
     variable switch_charge_c 0.3e-15
     variable switch_mismatch 0.05
@@ -196,7 +197,7 @@ proc path_budget::power_sum {dbs} {
 proc path_budget::corner_terms {ota gm corner paths} {
     variable cap_ratio_pct
     variable offset_allowance_v
-    variable swapped_nodes
+    variable wire_f
     variable vg_node_f
     variable switch_charge_c
     variable switch_mismatch
@@ -223,7 +224,8 @@ proc path_budget::corner_terms {ota gm corner paths} {
     dict set t offset [offset_db $offset_allowance_v $signal]
     # integrator: the leak of the swapped nodes, what stays on the virtual-ground node at
     # the sample, charge injection left by switch mismatch
-    set leak [leak_db $gain $swapped_nodes $c]
+    set nodes [dict create unchop [expr {[number $gm unchop_node_ff $gm_path] * 1e-15}] wire $wire_f]
+    set leak [leak_db $gain $nodes $c]
     set gbw [expr {[number $ota gbw_mhz_$corner $ota_path] * 1e6}]
     set beta [expr {$c / ($c + $vg_node_f)}]
     set hold [expr {[dict get $frame_timing::phase_inputs sample_after_us] * 1e-6}]
@@ -277,7 +279,10 @@ proc path_budget::main {argv} {
         foreach corner {tt ss ff} {
             set v [dict get $results $corner $key]
             append line [format " %8.2f" $v]
-            if {$v > $limit} { lappend unmet [list $key $corner $v $limit] }
+            # the offset's allowance is in volts, so its dB follows each corner's signal
+            set here $limit
+            if {$key eq "offset"} { set here [offset_db $::path_budget::offset_allowance_v [dict get $results $corner signal]] }
+            if {$v > $here + 1e-9} { lappend unmet [list $key $corner $v $here] }
         }
         puts $line
     }

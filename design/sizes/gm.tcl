@@ -12,6 +12,7 @@ set gm_sizes {
     delay_corner ss
     chop_periods_per_chip 4
     chop_mhz 0.800
+    unchop_node_ff 6.0
     noise_db_tt -50.21
     noise_white_db_tt -50.47
     distortion_db_tt -71.02
@@ -19,7 +20,6 @@ set gm_sizes {
     delay_gain_pct_tt -1.675
     offset_bench_3sigma_mv_tt 4.967
     offset_current_na_tt 6.623
-    unchop_node_ff_tt 6.0
     noise_db_ss -48.44
     noise_white_db_ss -48.70
     distortion_db_ss -71.05
@@ -27,7 +27,6 @@ set gm_sizes {
     delay_gain_pct_ss -1.754
     offset_bench_3sigma_mv_ss 3.998
     offset_current_na_ss 5.944
-    unchop_node_ff_ss 6.0
     noise_db_ff -51.37
     noise_white_db_ff -51.63
     distortion_db_ff -60.84
@@ -35,7 +34,6 @@ set gm_sizes {
     delay_gain_pct_ff -1.596
     offset_bench_3sigma_mv_ff 5.909
     offset_current_na_ff 7.012
-    unchop_node_ff_ff 6.0
     device {
         tail {generator bpk::mirror_id params {-type n -w 2.0 -l 4.0 -ratio {1 4 4 2 1} -unit 2} nets {D0 NB D1 S1 D2 S2 D3 SR D4 PG G NB S VSS B VSS}}
         input_p {generator bpk::diffpair_cc params {-type n -w 1.0 -l 0.5 -nf 8} nets {DA D1 DB D1 GA GP GB GP S S1 B VSS}}
@@ -48,15 +46,15 @@ set gm_sizes {
         vcg_lower {generator bpk::mirror_id params {-type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2} nets {D0 VCGL D1 VCGL G VCGL S VSS B VSS}}
         divider_p {generator bpk::mirror_id params {-type n -w 0.42 -l 2.0 -ratio {17 1 1} -unit 2} nets {D0 VDD D1 OAP D2 OBP G VCG S D1 B VSS}}
         divider_n {generator bpk::mirror_id params {-type n -w 0.42 -l 2.0 -ratio {17 1 1} -unit 2} nets {D0 VDD D1 OAN D2 OBN G VCG S D2 B VSS}}
-        source_a {generator bpk::mirror_id params {-type p -w 0.42 -l 18.0 -ratio {1 1 1} -unit 2} nets {D0 CMA D1 OAP D2 OAN G CMA S VDD B VDD}}
-        source_b {generator bpk::mirror_id params {-type p -w 0.42 -l 18.0 -ratio {1 1 1} -unit 2} nets {D0 CMB D1 OBP D2 OBN G CMB S VDD B VDD}}
+        source_a {generator bpk::mirror_id params {-type p -w 0.42 -l 18.0 -ratio {6 1 1} -unit 2} nets {D0 CMA D1 OAP D2 OAN G CMA S VDD B VDD}}
+        source_b {generator bpk::mirror_id params {-type p -w 0.42 -l 18.0 -ratio {6 1 1} -unit 2} nets {D0 CMB D1 OBP D2 OBN G CMB S VDD B VDD}}
         chop_in {generator bpk::tgate params {-wn 0.42 -wp 0.84 -l 0.15} nets {A INP|INN B GP|GN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS} count 4}
         unchop_a {generator bpk::tgate params {-wn 0.42 -wp 0.84 -l 0.15} nets {A OAP|OAN B GMAP|GMAN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS} count 4}
         unchop_b {generator bpk::tgate params {-wn 0.42 -wp 0.84 -l 0.15} nets {A OBP|OBN B GMBP|GMBN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS} count 4}
         cmfb_bias {generator bpk::mirror_id params {-type n -w 1.0 -l 4.0 -ratio {2 1 1 1 1} -unit 2} nets {D0 NC D1 CTAP D2 CTAN D3 CTBP D4 CTBN G NC S VSS B VSS}}
-        cmfb_ap {generator bpk::diffpair_cc params {-type n -w 0.5 -l 2.0 -nf 8} nets {DA CMA DB VDD GA GMAP GB VCM S CTAP B VSS}}
-        cmfb_an {generator bpk::diffpair_cc params {-type n -w 0.5 -l 2.0 -nf 8} nets {DA CMA DB VDD GA GMAN GB VCM S CTAN B VSS}}
-        cmfb_bp {generator bpk::diffpair_cc params {-type n -w 0.5 -l 2.0 -nf 8} nets {DA CMB DB VDD GA GMBP GB VCM S CTBP B VSS}}
-        cmfb_bn {generator bpk::diffpair_cc params {-type n -w 0.5 -l 2.0 -nf 8} nets {DA CMB DB VDD GA GMBN GB VCM S CTBN B VSS}}
+        cmfb_ap {generator bpk::diffpair_cc params {-type n -w 0.5 -l 2.0 -nf 8} nets {DA VDD DB CMA GA GMAP GB VCM S CTAP B VSS}}
+        cmfb_an {generator bpk::diffpair_cc params {-type n -w 0.5 -l 2.0 -nf 8} nets {DA VDD DB CMA GA GMAN GB VCM S CTAN B VSS}}
+        cmfb_bp {generator bpk::diffpair_cc params {-type n -w 0.5 -l 2.0 -nf 8} nets {DA VDD DB CMB GA GMBP GB VCM S CTBP B VSS}}
+        cmfb_bn {generator bpk::diffpair_cc params {-type n -w 0.5 -l 2.0 -nf 8} nets {DA VDD DB CMB GA GMBN GB VCM S CTBN B VSS}}
     }
 }
