@@ -1,48 +1,6 @@
-# frame_timing.tcl -- frame timing of one PSCS path (package frame_timing 1.0)
+# Frame timing of one path: chips, control waveforms and window integrals (package frame_timing)
 #
-# Design analysis of the documents' low-frequency prototype (Mixed-Signal
-# Implementation of Analog Front-end and ADC for Compressive Sensing, part
-# "Low-Frequency Prototype with off-the-Shelf Components"): from S, delta f, M,
-# N, Tc and Tov it recomputes the frame, writes the chip sequences and the
-# control waveforms the benches read, and computes the exact window integrals
-# that the integ bench and the Gm sizing use.
-#
-#   tclsh design/frame_timing.tcl                  print every figure (name = value unit)
-#   tclsh design/frame_timing.tcl -out build/timing     ... and write the files below
-#   tclsh design/frame_timing.tcl -markdown        the numbers table (doc/timing.md)
-#   tclsh design/frame_timing.tcl -fixtures tests/cases the committed LFSR fixtures
-#   options: -S 100 -df_khz 2 -M 16 -N 4 -tc_us 36.5 -tov_us 5.6
-#            -reset_us 12 -dead_us 0.5 -sample_after_us 10 -trise_ns 1
-#   from Tcl: source design/frame_timing.tcl (or lappend auto_path design;
-#             package require frame_timing), then frame_timing::* procs
-#             (frame, schedule, controls, check_controls, path_chips,
-#             window_integrals, full_scale_integral, alias_coherence, integ_pick).
-#
-# Files under -out (build/timing/; times are record times, levels 0/1):
-#   figures.txt                    every printed figure
-#   windows.txt                    window, integrator, start, end, hold-sample instant
-#   controls/INTA.pwl .. RSTB_B.pwl  the integrators' controls (the same for every path)
-#   chip_clock.pwl, chip_clock_edges.txt  the 200 kHz chip clock and its rise/fall times
-#   pathN/chips.txt, PHI.pwl, PHIB.pwl, phi_edges.txt, cspath_controls.spice
-#   integ/record.txt (x[m] of the integ record), input.spice, cspath_controls.spice
-#
-# Specification (the documents' table, design inputs in the first rows)
-#   | quantity         | formula               | value            | documents |
-#   | S, delta f, M, N | inputs                | 100, 2 kHz, 16, 4 | same     |
-#   | Tc, Tov          | inputs                | 36.5 us, 5.6 us  | same      |
-#   | frame T          | 1/delta f             | 500 us           | 500 us    |
-#   | band             | S*delta f             | 200 kHz          | 200 kHz   |
-#   | chip rate        | S/T (f_CLK, part "Example of Spurious Frequency") | 200 kHz | - |
-#   | OVR              | Tov/Tc                | 15.34 %          | 15.34 %   |
-#   | Tm               | Tc - Tov              | 30.9 us          | -         |
-#   | frame check      | Tc*(M - (M-1)*OVR)    | 500.0 us (refused beyond 0.1 % of T) |
-#   | delta t, f_s     | T/M, M/T              | 31.25 us, 32 kHz | same      |
-#   | samples a frame  | M*N                   | 64               | -         |
-#   | spur position    | f_chip*Tc             | 7.3, not an integer: no window null at f_chip |
-#   | real-band Nyquist| 2*f_max, f_max = (S - 1/2)*delta f | 398 kHz: the chip rate is about half |
-#   | 2*Tm - Tc        | one integrator's gap  | 25.3 us; reset + dead + hold to sample = 22.5 us fits |
-#
-# Choices made where the plan is silent (architecture parts 5.1 and 5.3):
+# Choices that the numbers alone do not show:
 # - Units: SI inside (s, Hz, V, V*s); printed names carry their unit
 #   (frame_us = 500 us). Tones lie at (i + 1/2)*delta f, i = 0 .. S-1 (1 to
 #   199 kHz), so the real band's highest tone is (S - 1/2)*delta f.
@@ -110,6 +68,10 @@
 #   common tone phase (whole degrees, 0 to 359) with the largest frame |x| are
 #   picked (first path, then lowest phase, on a tie), refused below 90 % of the
 #   full-scale integral.
+# - CHOP: the transconductor's chopper clock, 4 periods a chip (800 kHz), high for the
+#   first half period after every chip boundary, so each of its edges lies on the chip grid
+#   and the transconductor's delay turns into a gain. It runs through the whole record,
+#   reset included. check_controls refuses an edge off that grid or of the wrong sense.
 
 package require Tcl 8.6
 package provide frame_timing 1.0
