@@ -57,17 +57,13 @@ namespace eval gm_sizing {
                    nets {D0 VDD D1 OAP D2 OBP G VCG S D1 B VSS}}
         divider_n {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {17 1 1} -unit 2
                    nets {D0 VDD D1 OAN D2 OBN G VCG S D2 B VSS}}
-        source_a  {generator bpk::mirror_id -type p -w 0.42 -l 18.0 -ratio {6 1 1} -unit 2
-                   nets {D0 CMA D1 OAP D2 OAN G CMA S VDD B VDD}}
-        source_b  {generator bpk::mirror_id -type p -w 0.42 -l 18.0 -ratio {6 1 1} -unit 2
-                   nets {D0 CMB D1 OBP D2 OBN G CMB S VDD B VDD}}
         chop_in   {generator bpk::tgate -wn 0.42 -wp 0.84 -l 0.15 count 4
                    nets {A INP|INN B GP|GN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
         unchop_a  {generator bpk::tgate -wn 0.42 -wp 0.84 -l 0.15 count 4
                    nets {A OAP|OAN B GMAP|GMAN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
         unchop_b  {generator bpk::tgate -wn 0.42 -wp 0.84 -l 0.15 count 4
                    nets {A OBP|OBN B GMBP|GMBN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
-        cmfb_bias {generator bpk::mirror_id -type n -w 1.0 -l 4.0 -ratio {2 1 1 1 1} -unit 2
+        cmfb_bias {generator bpk::mirror_id -type n -w 1.0 -l 4.0 -ratio {12 1 1 1 1} -unit 2
                    nets {D0 NC D1 CTAP D2 CTAN D3 CTBP D4 CTBN G NC S VSS B VSS}}
         cmfb_ap   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
                    nets {DA VDD DB CMA GA GMAP GB VCM S CTAP B VSS}}
@@ -77,6 +73,18 @@ namespace eval gm_sizing {
                    nets {DA VDD DB CMB GA GMBP GB VCM S CTBP B VSS}}
         cmfb_bn   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
                    nets {DA VDD DB CMB GA GMBN GB VCM S CTBN B VSS}}
+    }
+    # each copy's output sources and their CMFB-driven reference: two single-finger PMOS
+    # in series (a tgate each, its NMOS held off), so the source runs at a low gm/Id
+    foreach copy {a b} {
+        set cm CM[string toupper $copy]
+        foreach {leg out} [list p O[string toupper $copy]P n O[string toupper $copy]N ref $cm] {
+            set mid SRC[string toupper $copy$leg]
+            dict set design source_${copy}_${leg}_hi [list generator bpk::tgate -wn 0.42 -wp 0.42 -l 18.0 \
+                nets [list A VDD B $mid EN VSS ENB $cm VDD VDD VSS VSS]]
+            dict set design source_${copy}_${leg}_lo [list generator bpk::tgate -wn 0.42 -wp 0.42 -l 18.0 \
+                nets [list A $mid B $out EN VSS ENB $cm VDD VDD VSS VSS]]
+        }
     }
     # currents the tail and PMOS mirrors set (A); the shares carry their difference
     variable bias {i_tail 4e-6 i_p 2.8125e-6}
@@ -568,8 +576,7 @@ proc gm_sizing::core_deck {corner workdir} {
         append text "VH$side GM$side VCM 0\nH$side n[string tolower $side] 0 VH$side 1\n"
     }
     # the CMFB stand-in: the output sources' reference at the shares' DC
-    set ratio [dict get $design source_a -ratio]
-    set reference [expr {[share_current] * [lindex $ratio 0] / double([lindex $ratio 1])}]
+    set reference [share_current]
     append text "ICMA CMA 0 $reference\nICMB CMB 0 $reference\n"
     foreach tail {CTAP CTAN CTBP CTBN} { append text "V$tail $tail VDD 0\n" }
     # the OTAs' bias inputs (their diodes sit near 0.6 V)
@@ -589,7 +596,7 @@ proc gm_sizing::core_deck {corner workdir} {
     append text "let idd = -i(VDD)\necho idd = \$&idd\n"
     foreach side {AP AN BP BN} { append text "let ih = i(VH$side)\necho ihold_[string tolower $side] = \$&ih\n" }
     append text "let iu = @m.xdivider_p_1.msky130_fd_pr__nfet_01v8\[id\]\necho unit_dc = \$&iu\n"
-    foreach {label device type} {tail xtail_1 n input xinput_p_a n pbias xpbias_2 p share xdivider_p_1 n source xsource_a_1 p} {
+    foreach {label device type} {tail xtail_1 n input xinput_p_a n pbias xpbias_2 p share xdivider_p_1 n source xsource_a_p_lo_p p} {
         set path "@m.$device.msky130_fd_pr__${type}fet_01v8"
         append text "let gmid = $path\[gm\] / $path\[id\]\necho gmid_$label = \$&gmid\n"
     }
@@ -667,6 +674,7 @@ proc gm_sizing::run_core {corner workdir} {
             set cell shares_a
         } else {
             regsub {_(\d+|[ab]|[np]\d*)$} $device {} cell
+            regsub {^(source_[ab])_.*} $cell {\1} cell
         }
         if {![dict exists $parts $cell]} { dict set parts $cell 0.0 }
         dict set parts $cell [expr {[dict get $parts $cell] + $value ** 2}]
@@ -700,7 +708,7 @@ proc gm_sizing::spectrum_value {table f} {
 }
 
 proc gm_sizing::excess_variance {lags table s_white {f_low {}} {c {}} {f_stop 20e6}} {
-    # integral from f_low to f_stop of (Si - s_white) |S(f)|^2 df / C^2, Si tabulated in
+    # integral from f_low to f_stop of (Si - s_white) |S(f)|^2 df / C^2 (either sign), Si tabulated in
     # A^2/Hz; the window transform from the lags, on a grid fine against 1/Tc
     variable pi
     if {$f_low eq ""} { set f_low $::gm_sizing::f_low }
@@ -716,7 +724,6 @@ proc gm_sizing::excess_variance {lags table s_white {f_low {}} {c {}} {f_stop 20
     set previous {}
     foreach f $grid {
         set excess [expr {[spectrum_value $table $f] - $s_white}]
-        if {$excess < 0} { set excess 0.0 }
         set p 0.0
         foreach w $taus a $weights { set p [expr {$p + $a * cos($w * $f)}] }
         set value [expr {$excess * $p / (2 * $pi * $f) ** 2}]
@@ -773,10 +780,11 @@ proc gm_sizing::corner_figures {corner r weights} {
     lassign [curve_record $curve 0] xs ys
     dict set f distortion_unchopped_db [expr {-[error_db $xs $ys]}]
 
-    # noise: white at 10 MHz, the rest integrated; each weighting
+    # noise: the density at 20 MHz weighted in closed form, the difference from it (of
+    # either sign) integrated up to there; each weighting
     set table {}
     foreach {fr density} [dict get $r noise] { lappend table $fr [expr {$density ** 2}] }
-    set white [spectrum_value $table 10e6]
+    set white [spectrum_value $table 20e6]
     dict set f s_white $white
     dict set f s_1mhz [spectrum_value $table 1e6]
     dict set f s_10hz [spectrum_value $table 10]
@@ -810,8 +818,9 @@ proc gm_sizing::corner_figures {corner r weights} {
     set vos_in [expr {sqrt($vos_pair ** 2 + ($di_tail / $gm_pair) ** 2 + ($di_p / $gm_pair) ** 2)}]
     set dv [dict get $design divider_p]
     set di_share [expr {sqrt(2.0) * $share * [dict get $r gmid_share] * [sigma_vt n [dict get $dv -w] [dict get $dv -l] [divider_fingers share]]}]
-    set so [dict get $design source_a]
-    set di_source [expr {sqrt(2.0) * $share * [dict get $r gmid_source] * [sigma_vt p [dict get $so -w] [dict get $so -l] [expr {[lindex [dict get $so -ratio] 1] * [dict get $so -unit]}]]}]
+    # the two series devices of an output source mismatch as one of twice the length
+    set so [dict get $design source_a_p_lo]
+    set di_source [expr {sqrt(2.0) * $share * [dict get $r gmid_source] * [sigma_vt p [dict get $so -wp] [expr {2 * [dict get $so -l]}] 1]}]
     set i_os [expr {sqrt(($vos_in * $gm) ** 2 + $di_share ** 2 + $di_source ** 2)}]
     dict set f vos_in $vos_in
     dict set f vos_pair $vos_pair
@@ -823,8 +832,7 @@ proc gm_sizing::corner_figures {corner r weights} {
 
     # supply: the bench's VDD (CMFB tails drawn from it) less its CMFB stand-ins and the
     # OTAs' bias inputs (counted with the OTAs), plus IBIAS
-    set ratio [dict get $design source_a -ratio]
-    set reference [expr {[share_current] * [lindex $ratio 0] / double([lindex $ratio 1])}]
+    set reference [share_current]
     dict set f current [expr {[dict get $r idd] - 2 * $reference - 2 * $::gm_sizing::ota_bias + $::gm_sizing::ibias}]
     dict set f nodes [dict filter $r key node_*]
     return $f
@@ -994,9 +1002,10 @@ proc gm_sizing::corner_table {result} {
         {"delay with 2 ns PHI skew and 0.25 ns copy mismatch" dB delay_budget_db %.1f 1}
         {"distortion, chopped" dB distortion_db %.1f 1}
         {"distortion, unchopped" dB distortion_unchopped_db %.1f 1}
-        {"white density at 10 MHz, differential" A2/Hz s_white %.3g 1}
+        {"density at 20 MHz, differential" A2/Hz s_white %.3g 1}
+        {"density at 1 MHz" A2/Hz s_1mhz %.3g 1}
         {"density at 10 Hz" A2/Hz s_10hz %.3g 1}
-        {"noise, held weight (white only)" dB noise_chopped_white_db %.2f 1}
+        {"noise, white at the 20 MHz density" dB noise_chopped_white_db %.2f 1}
         {"noise, CHOP x PHI weight" dB noise_chopped_db %.2f 1}
         {"noise, PHI weight only (no CHOP)" dB noise_chips_db %.2f 1}
         {"noise at the other CHOP rate" dB noise_other_db %.2f 1}
