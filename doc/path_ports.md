@@ -13,7 +13,7 @@ digital control comes with its complement. The figures below come from
 
 | port | direction | level | what it does |
 |---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | 121.4 µA predicted at ff (two OTAs 107.4 µA, transconductor with its bias 14.1 µA); row 150 µA |
+| VDD, VSS | supply | 1.62 to 1.98 V | 120.5 µA predicted at ff (two OTAs 107.4 µA, transconductor with its bias 13.1 µA); row 150 µA |
 | INP, INN | analog in | common mode 0.9 V, full scale 200 mV peak differential | the transconductor's input, through the input chopper's gates |
 | VCM | analog in | 0.9 V | the dump level of an idle copy, the CMFB reference of the transconductor and the OTAs; carries no DC from the divider, whose idle units go to VDD |
 | IBIAS | current in | 1 µA into the pin | the only reference; tails, PMOS feeds and the OTAs' 1 µA bias inputs are mirrored from it |
@@ -28,7 +28,7 @@ digital control comes with its complement. The figures below come from
 | quantity | value | why |
 |---|---|---|
 | chip | 5 µs, PHI changes on chip boundaries | the documents' prototype (S/T = 200 kHz) |
-| CHOP | 800 kHz, 4 periods a chip, 0.625 µs half period | flicker at 800 kHz is gone as at 1 MHz (the ss noise reads 0.06 dB higher) with 20 % fewer edges a frame |
+| CHOP | 800 kHz, 4 periods a chip, 0.625 µs half period | flicker is gone at 800 kHz as at 1 MHz (the ss noise reads −48.78 dB against −48.79 dB) with 20 % fewer edges a frame |
 | CHOP phase | rises on every chip boundary, so every CHOP edge is on the chip grid | the Gm's delay then becomes a pure gain (−1.6 to −1.8 % here); a quarter period off the grid the error falls back below 40 dB |
 | PHI against CHOP | PHI may lag CHOP's coinciding edge by at most 2 ns at the choppers, at every corner | with the copies' delay mismatch below, the delay term reads 58.4 dB at ss against its 57 dB share |
 | CHOP at the two un-choppers | arrival matched within 0.25 ns | a copy's delay, un-chopper clock included, is a gain of 0.32 % a ns at 800 kHz; 0.25 ns apart is 0.08 % between the integrators |
@@ -37,7 +37,7 @@ digital control comes with its complement. The figures below come from
 | offset window | the offset bench starts its window on a CHOP edge (weight 0.25 µs at 800 kHz) | the chopped offset's weight is largest there |
 
 A frame holds 800 CHOP edges against 1000 at 1 MHz. The choice costs nothing measurable in
-noise: at ss the chip-weighted noise reads −48.44 dB at 800 kHz and −48.50 dB at 1 MHz. The
+noise: at ss the chip-weighted noise reads −48.78 dB at 800 kHz and −48.79 dB at 1 MHz. The
 chopped offset's record rms rises from 0.40 to 0.52 µs of weight (about 2.3 dB more output
 offset under mismatch), while the offset bench's window weight halves. CHOP's load is twelve
 minimum gates (input chopper and two un-choppers, about 20 fF of gate) plus its shielded route.
