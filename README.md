@@ -24,6 +24,7 @@ review's findings and what covers each are in `docs/review.md`.
 Both run on a fresh machine: `make` installs what is missing (apt, pip) first and fails,
 naming it, on what it cannot install. Other targets: `make cells` (every primitive cell into
 `build/`), `make benches` (xschem benches netlisted), `make timing` (frame timing),
+`make sizing` (hand sizing into `design/sizes/`, then the path's current and error budgets),
 `make update-views` (copy fresh symbols and netlists into `views/`, which CI compares with
 the next build), `make lock` (copy the locked specification), `make characterise` (the full
 conditions, not run by CI).
