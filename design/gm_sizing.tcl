@@ -1,9 +1,10 @@
 # Hand analysis of the chopper-stabilised transconductor (make sizing)
 #
-#   tclsh design/gm_sizing.tcl ?-out design/sizes/gm.tcl? ?-markdown? ?-chop_periods 5?
+#   tclsh design/gm_sizing.tcl ?-out FILE? ?-workdir DIR? ?-chop_periods 4? ?-strict 1?
 #
 # The core is simulated once a corner (ngspice: op, .ac, .dc, .noise, outputs held at VCM);
-# the chopping, the windows and the budgets are worked out here in Tcl.
+# the chopping, the windows and the budgets are worked out here in Tcl. -strict fails on
+# any missed target; without it only the supply share is a hard limit.
 
 package require Tcl 8.6
 package provide gm_sizing 1.0
@@ -14,7 +15,6 @@ namespace eval gm_sizing {
     variable command "tclsh design/gm_sizing.tcl"
     variable pi [expr {acos(-1.0)}]
     variable q 1.602176634e-19
-    variable k_boltzmann 1.380649e-23
 
     # the corners of the path's short form
     variable corners {
@@ -213,7 +213,6 @@ proc gm_sizing::lag_kernel {tau s_white k_flicker f_low} {
 proc gm_sizing::weighted_variance {lags s_white k_flicker {f_low {}} {c {}}} {
     # window-averaged output variance (V^2) of a current noise Si = s_white + k_flicker/f
     # (A^2/Hz, one-sided) integrated on C
-    variable f_low_default
     if {$f_low eq ""} { set f_low $::gm_sizing::f_low }
     if {$c eq ""} { set c $::gm_sizing::c_int }
     foreach v [list $s_white $k_flicker $f_low $c] {
