@@ -57,9 +57,12 @@ gmid: $(GMID_TABLES)
 $(GMID_TABLES) &: design/gmid_tables.tcl signoff/cspath.limits.toml
 	tclsh design/gmid_tables.tcl
 
-# Hand sizing of the path's blocks, one script a line (each writes its design/sizes/ file).
+# Hand sizing of the path's blocks, one script a line (each writes its design/sizes/ file),
+# then the path's budgets from the sizes files. The OTA reads the transconductor's swing.
 sizing: gmid
+	tclsh design/gm_sizing.tcl
 	tclsh design/ota_sizing.tcl
+	tclsh design/path_budget.tcl
 
 # Fresh symbols and netlists into views/, which is committed and compared with the next build
 update-views: cells

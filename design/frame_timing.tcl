@@ -1,48 +1,6 @@
-# frame_timing.tcl -- frame timing of one PSCS path (package frame_timing 1.0)
+# Frame timing of one path: chips, control waveforms and window integrals (package frame_timing)
 #
-# Design analysis of the documents' low-frequency prototype (Mixed-Signal
-# Implementation of Analog Front-end and ADC for Compressive Sensing, part
-# "Low-Frequency Prototype with off-the-Shelf Components"): from S, delta f, M,
-# N, Tc and Tov it recomputes the frame, writes the chip sequences and the
-# control waveforms the benches read, and computes the exact window integrals
-# that the integ bench and the Gm sizing use.
-#
-#   tclsh design/frame_timing.tcl                  print every figure (name = value unit)
-#   tclsh design/frame_timing.tcl -out build/timing     ... and write the files below
-#   tclsh design/frame_timing.tcl -markdown        the numbers table (doc/timing.md)
-#   tclsh design/frame_timing.tcl -fixtures tests/cases the committed LFSR fixtures
-#   options: -S 100 -df_khz 2 -M 16 -N 4 -tc_us 36.5 -tov_us 5.6
-#            -reset_us 12 -dead_us 0.5 -sample_after_us 10 -trise_ns 1
-#   from Tcl: source design/frame_timing.tcl (or lappend auto_path design;
-#             package require frame_timing), then frame_timing::* procs
-#             (frame, schedule, controls, check_controls, path_chips,
-#             window_integrals, full_scale_integral, alias_coherence, integ_pick).
-#
-# Files under -out (build/timing/; times are record times, levels 0/1):
-#   figures.txt                    every printed figure
-#   windows.txt                    window, integrator, start, end, hold-sample instant
-#   controls/INTA.pwl .. RSTB_B.pwl  the integrators' controls (the same for every path)
-#   chip_clock.pwl, chip_clock_edges.txt  the 200 kHz chip clock and its rise/fall times
-#   pathN/chips.txt, PHI.pwl, PHIB.pwl, phi_edges.txt, cspath_controls.spice
-#   integ/record.txt (x[m] of the integ record), input.spice, cspath_controls.spice
-#
-# Specification (the documents' table, design inputs in the first rows)
-#   | quantity         | formula               | value            | documents |
-#   | S, delta f, M, N | inputs                | 100, 2 kHz, 16, 4 | same     |
-#   | Tc, Tov          | inputs                | 36.5 us, 5.6 us  | same      |
-#   | frame T          | 1/delta f             | 500 us           | 500 us    |
-#   | band             | S*delta f             | 200 kHz          | 200 kHz   |
-#   | chip rate        | S/T (f_CLK, part "Example of Spurious Frequency") | 200 kHz | - |
-#   | OVR              | Tov/Tc                | 15.34 %          | 15.34 %   |
-#   | Tm               | Tc - Tov              | 30.9 us          | -         |
-#   | frame check      | Tc*(M - (M-1)*OVR)    | 500.0 us (refused beyond 0.1 % of T) |
-#   | delta t, f_s     | T/M, M/T              | 31.25 us, 32 kHz | same      |
-#   | samples a frame  | M*N                   | 64               | -         |
-#   | spur position    | f_chip*Tc             | 7.3, not an integer: no window null at f_chip |
-#   | real-band Nyquist| 2*f_max, f_max = (S - 1/2)*delta f | 398 kHz: the chip rate is about half |
-#   | 2*Tm - Tc        | one integrator's gap  | 25.3 us; reset + dead + hold to sample = 22.5 us fits |
-#
-# Choices made where the plan is silent (architecture parts 5.1 and 5.3):
+# Choices that the numbers alone do not show:
 # - Units: SI inside (s, Hz, V, V*s); printed names carry their unit
 #   (frame_us = 500 us). Tones lie at (i + 1/2)*delta f, i = 0 .. S-1 (1 to
 #   199 kHz), so the real band's highest tone is (S - 1/2)*delta f.
@@ -110,6 +68,10 @@
 #   common tone phase (whole degrees, 0 to 359) with the largest frame |x| are
 #   picked (first path, then lowest phase, on a tie), refused below 90 % of the
 #   full-scale integral.
+# - CHOP: the transconductor's chopper clock, 4 periods a chip (800 kHz), high for the
+#   first half period after every chip boundary, so each of its edges lies on the chip grid
+#   and the transconductor's delay turns into a gain. It runs through the whole record,
+#   reset included. check_controls refuses an edge off that grid or of the wrong sense.
 
 package require Tcl 8.6
 package provide frame_timing 1.0
@@ -134,6 +96,9 @@ namespace eval frame_timing {
     variable record_tail 0.5e-6          ;# s after the last sample
     variable pi [expr {acos(-1.0)}]
     variable control_pairs {INTA INTA_B RSTA RSTA_B INTB INTB_B RSTB RSTB_B}
+    # CHOP: the transconductor's chopper clock, whole periods a chip, high for the first
+    # half period after every chip boundary
+    variable chop_periods 4
 }
 
 # ---------------------------------------------------------------------------
@@ -693,7 +658,55 @@ proc frame_timing::controls {fr sched chips} {
     dict set ctl PHI $phi
     dict set ctl PHIB [complement $phi]
     dict set ctl CLK [pwl_points 0 $clk_edges $t_stop $trise]
+    set chop [chop_points $t_chip $t_lead $t_stop $trise]
+    dict set ctl CHOP $chop
+    dict set ctl CHOPB [complement $chop]
     return $ctl
+}
+
+proc frame_timing::chop_points {t_chip t_lead t_stop trise {periods {}}} {
+    # CHOP over the whole record, on the chip grid (which runs on before window 0)
+    variable chop_periods
+    if {$periods eq ""} { set periods $chop_periods }
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "frame_timing: CHOP periods a chip \"$periods\" is not a positive whole number"
+    }
+    set half [expr {$t_chip / (2.0 * $periods)}]
+    set first [expr {int(floor(-$t_lead / $half))}]
+    set initial [expr {$first % 2 ? 0 : 1}]
+    set edges {}
+    for {set k [expr {$first + 1}]} {$t_lead + $k * $half < $t_stop - $trise} {incr k} {
+        lappend edges [list [expr {$t_lead + $k * $half}] [expr {$k % 2 ? 0 : 1}]]
+    }
+    return [pwl_points $initial $edges $t_stop $trise]
+}
+
+proc frame_timing::check_chop_grid {fr sched ctl {periods {}}} {
+    # every CHOP crossing on the chip grid: a whole number of CHOP half periods after a
+    # chip boundary, rising on the boundary itself; returns the number of edges checked
+    variable chop_periods
+    variable time_tolerance
+    if {$periods eq ""} { set periods $chop_periods }
+    if {![dict exists $ctl CHOP]} { error "frame_timing: controls: CHOP is missing" }
+    set t_chip [expr {[dict get $fr T] / [dict get $fr n_chips]}]
+    set half [expr {$t_chip / (2.0 * $periods)}]
+    set t_lead [dict get $sched t_lead]
+    set count 0
+    foreach c [crossings [dict get $ctl CHOP]] {
+        lassign $c t rising
+        set k [expr {round(($t - $t_lead) / $half)}]
+        if {abs($t - $t_lead - $k * $half) > $time_tolerance} {
+            error [format "frame_timing: controls: CHOP edge at t = %.9g s is off the chip grid (%.3g ns from its nearest grid point)" \
+                       $t [expr {($t - $t_lead - $k * $half) * 1e9}]]
+        }
+        if {($k % 2 == 0) != $rising} {
+            error [format "frame_timing: controls: CHOP %s at t = %.9g s, where the chip grid has it %s" \
+                       [expr {$rising ? "rises" : "falls"}] $t [expr {$rising ? "falling" : "rising"}]]
+        }
+        incr count
+    }
+    if {$count == 0} { error "frame_timing: controls: CHOP has no edges" }
+    return $count
 }
 
 proc frame_timing::pwl_value {points t} {
@@ -748,7 +761,7 @@ proc frame_timing::check_controls {fr sched ctl args} {
     set reset_min [expr {[dict get $opts reset_us] * 1e-6}]
     set dead_min [expr {[dict get $opts dead_us] * 1e-6}]
     set tol $time_tolerance
-    foreach sig [concat $control_pairs PHI PHIB] {
+    foreach sig [concat $control_pairs PHI PHIB CHOP CHOPB] {
         if {![dict exists $ctl $sig]} {error "frame_timing: controls: $sig is missing"}
         set pts [dict get $ctl $sig]
         if {[llength $pts] < 4 || [llength $pts] % 2} {
@@ -765,7 +778,7 @@ proc frame_timing::check_controls {fr sched ctl args} {
     }
     # complementary at every breakpoint of either signal and between them
     set checked_points 0
-    foreach {x xb} [concat $control_pairs PHI PHIB] {
+    foreach {x xb} [concat $control_pairs PHI PHIB CHOP CHOPB] {
         set times {}
         foreach {t v} [dict get $ctl $x] {lappend times $t}
         foreach {t v} [dict get $ctl $xb] {lappend times $t}
@@ -799,7 +812,7 @@ proc frame_timing::check_controls {fr sched ctl args} {
             incr checked_points
         }
     }
-    set result [dict create checked_points $checked_points]
+    set result [dict create checked_points $checked_points chop_edges [check_chop_grid $fr $sched $ctl]]
     set windows {}
     foreach side {A B} {
         set int [dict get $ctl INT$side]
@@ -991,6 +1004,9 @@ proc frame_timing::figures {d} {
         lead_us [num [expr {[dict get $sc t_lead] * $us}]] us "whole reset of both before window 0" "reset + dead" \
         record_stop_us [num [expr {[dict get $sc t_stop] * $us}]] us "record end (0.5 µs after the last sample)" "record time" \
         rise_ns [num [expr {[dict get $sc trise] * 1e9}]] ns "edge ramp of every control (centred)" "option" \
+        chop_periods_per_chip $frame_timing::chop_periods periods "CHOP periods a chip (rising on every chip boundary)" "choice" \
+        chop_khz [num [expr {[dict get $fr f_chip] * $frame_timing::chop_periods * $khz}]] kHz "CHOP, the transconductor's chopper clock" "f_chip·periods" \
+        chop_half_us [num [expr {[dict get $fr t_chip] / (2.0 * $frame_timing::chop_periods) * $us}]] us "CHOP half period" "1/(2·f_CHOP)" \
         ] {
         lappend rows [list phases $name $value $unit $quantity $formula -]
     }
@@ -1128,7 +1144,7 @@ proc frame_timing::pwl_text {points header} {
 proc frame_timing::spice_controls {ctl header} {
     # subcircuit of the path's controls: 0/1 PWL sources scaled by {vdd}
     variable control_pairs
-    set ports [concat PHI PHIB $control_pairs]
+    set ports [concat PHI PHIB CHOP CHOPB $control_pairs]
     set text "* $header\n* 0/1 PWL sources scaled by E sources of gain {vdd}; one file for every supply corner\n"
     append text ".subckt cspath_controls [join $ports { }] VSS vdd=1.8\n"
     foreach sig $ports {
@@ -1182,6 +1198,9 @@ proc frame_timing::write_outputs {d dir command} {
         write_file [file join $pdir chips.txt] [chips_text $seed [dict get $p chips] $command]
         foreach sig {PHI PHIB} {
             write_file [file join $pdir $sig.pwl] [pwl_text [dict get $ctl $sig] "generated by `$command`: $sig of path $i, seed $seed"]
+        }
+        foreach sig {CHOP CHOPB} {
+            write_file [file join $pdir $sig.pwl] [pwl_text [dict get $ctl $sig] "generated by `$command`: $sig, [num $frame_timing::chop_periods] periods a chip, on the chip grid"]
         }
         set text "# generated by `$command`: PHI edges of path $i (seed $seed), VDD/2 crossings\n# time_s direction (1 rise, 0 fall)\n"
         foreach c [crossings [dict get $ctl PHI]] {append text [format "%.12g %d\n" {*}$c]}
