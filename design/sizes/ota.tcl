@@ -17,7 +17,7 @@ set ota_sizes {
     current_ua 53.69
     bias_in_ua 1.00
     cc_ff 580.8
-    swing_needed_v 0.920
+    swing_needed_v 1.083
     gain_design_met 1
     pm_design_met 1
     gbw_stretch_met 0
