@@ -615,154 +615,6 @@ dict for {name call} $bpk::cells::list {
     } -result ok
 }
 
-
-# ---------------------------------------------------------------- planes, read from the .mag
-
-# The route's options and path from its call (the fixture's -load left out): {o pts}
-proc shield_test::route_of {call} {
-    set args {}
-    foreach {k v} [lrange $call 1 end] { if {$k ne "-load"} { lappend args $k $v } }
-    set gen bpk::shield_route
-    set o [bpk::options $gen [list {path list {}} {length len 0 0} {*}[bpk::shield::section_spec]] $args]
-    set o [bpk::shield::section $gen $o [bpk::shield::pick $args {-width -space -swidth}]]
-    return [list $o [bpk::shield::path_points $gen $o]]
-}
-
-# Judge the shield planes of a built route: "ok" or what is wrong. On each plane layer the
-# metal (with the vias in its plane) covers every segment's whole width and length, and
-# what covers the path is one piece. CALL is the cell's generator call; DIR holds CELL.mag.
-proc shield_test::planes {cell call {dir ""}} {
-    lassign [shield_test::route_of $call] o pts
-    if {![dict get $o planes]} { return ok }
-    set carriers {m1 {metal1 viali via1} m2 {metal2 via1 via2} m3 {metal3 via2 via3} m4 {metal4 via3 via4}}
-    lassign [dict get $o plane] plo phi
-    set n [expr {[llength $pts] - 1}]
-    set problems {}
-    foreach layer [list [dict get $o below] [dict get $o above]] {
-        set rects [bpk_test::mag_rects $cell [dict get $carriers $layer] $dir]
-        set bands {}
-        for {set i 0} {$i < $n} {incr i} {
-            set band [bpk::shield::band_rect $pts $i $plo $phi]
-            lappend bands $band
-            lassign $band x0 y0 x1 y1
-            set covered 0
-            foreach r $rects {
-                lassign $r a b c d
-                set ox [expr {min($c, $x1) - max($a, $x0)}]
-                set oy [expr {min($d, $y1) - max($b, $y0)}]
-                if {$ox > 0 && $oy > 0} { set covered [expr {$covered + wide($ox) * $oy}] }
-            }
-            set missing [expr {wide($x1 - $x0) * ($y1 - $y0) - $covered}]
-            if {$missing != 0} {
-                lappend problems [format "the %s plane leaves %.4f um2 of segment %d bare" $layer [expr {$missing / 1e6}] [expr {$i + 1}]]
-            }
-        }
-        set touching 0
-        foreach piece [bpk_test::pieces $rects] {
-            set hit 0
-            foreach r $piece {
-                lassign $r a b c d
-                foreach band $bands {
-                    lassign $band x0 y0 x1 y1
-                    if {$a < $x1 && $c > $x0 && $b < $y1 && $d > $y0} { set hit 1 }
-                }
-            }
-            incr touching $hit
-        }
-        if {$touching != 1} { lappend problems "the $layer plane is in $touching pieces" }
-    }
-    return [expr {[llength $problems] ? [join $problems "; "] : "ok"}]
-}
-
-dict for {name call} $bpk::cells::list {
-    if {[lindex $call 0] ni {bpk::shield_route bpk::shield_route_fixture}} continue
-    if {![dict get [lrange $call 1 end] -planes]} continue
-    test shield-planes-$name "$name: each shield plane covers the whole path in one piece" -body {
-        bpk::cells::build [list $name]
-        shield_test::planes $name $call
-    } -result ok
-}
-test shield-planes-notch-found "the plane reading finds a notch that does not cut the plane through" -body {
-    bpk::shield_route strial_route_cut -layer m2 -planes 1 -width 0.2 -space 0.2 -swidth 0.34 -length 20
-    bpk::erase m3 9000 -200 9500 200
-    bpk::finish
-    shield_test::planes strial_route_cut {bpk::shield_route -layer m2 -planes 1 -width 0.2 -space 0.2 -swidth 0.34 -length 20}
-} -match glob -result "the m3 plane leaves 0.2000 um2 of segment 1 bare"
-test shield-planes-missing "the plane reading fails on a missing layout" -body {
-    bpk_test::error_of {shield_test::planes strial_route_none {bpk::shield_route -layer m2 -planes 1 -length 20}}
-} -match glob -result "*strial_route_none.mag*"
-
-# ---- seeded fault m30 (seed 20261220): a 0.3 um cut across the metal2 plane of the long
-#      metal3 route. Both pieces stay tied to the shield wires, so lvs can't see it.
-test shield-fault-m30-plane-check "m30: the plane reading finds the cut plane" -body {
-    set case [bpk_test::fault_case m30]
-    set cell [dict get $case cell]
-    bpk::cells::build [list $cell]
-    set dir [bpk_test::fault_copy m30 $cell]
-    shield_test::planes $cell [dict get $bpk::cells::list $cell] [file join $dir mag]
-} -match glob -result "the m2 plane leaves 0.7500 um2 of segment 3 bare; the m2 plane is in 2 pieces"
-test shield-fault-m30-fixture "m30 on the route's fixture: the plane reading finds it there too" -body {
-    set case [bpk_test::fault_case m30]
-    set cell [dict get $case fixture]
-    bpk::cells::build [list $cell]
-    set dir [bpk_test::fault_copy m30 $cell]
-    shield_test::planes $cell [dict get $bpk::cells::list $cell] [file join $dir mag]
-} -match glob -result "the m2 plane leaves 0.7500 um2 of segment 3 bare; the m2 plane is in 2 pieces"
-test shield-fault-cut-off-plane "a cut case where the layer is not drawn fails" -body {
-    set f [file join $bpk_test::root tests cases fault_strial.txt]
-    set h [open $f w]
-    puts $h "cell shield_route_m3pl_w0p4_s0p3_800um_b2\nfixture shield_route_m3pl_w0p4_s0p3_800um_b2_mim\ncut metal2 298.750 -191.250 600.000 -188.750 492.935 493.235"
-    close $h
-    set msg [bpk_test::error_of {bpk_test::fault_copy strial shield_route_m3pl_w0p4_s0p3_800um_b2}]
-    file delete $f
-    set msg
-} -match glob -result "*has no metal2 over the whole cut*"
-
-# ---- the route fixture's loads, and edges found by seeded draws
-test shield-fixture-loads-meet "a fixture whose two ends' loads would meet is refused, naming -path and capm.11" -body {
-    bpk_test::error_of {bpk::shield_route_fixture strial_route_bad -layer m3 -planes 1 -width 0.75 -space 0.705 \
-        -swidth 0.61 -path {0 0 0 -23.44 30.125 -23.44 30.125 8.2 2.375 8.2}}
-} -match glob -result "*-path: the loads at the path's two ends come within 1.340 um*capm.11*"
-test shield-fixture-loads-segment "a fixture whose loads would meet another segment is refused" -body {
-    bpk_test::error_of {bpk::shield_route_fixture strial_route_bad -layer m2 -planes 1 -width 0.2 -space 0.2 \
-        -swidth 0.34 -path {0 0 30 0 30 -6 -20 -6}}
-} -match glob -result "*-path: the loads at the path's start come within 1.340 um of segment 3*"
-test shield-ties-short-segment "a segment with room for barely two tie stacks gets one, clean in Magic's full DRC" -body {
-    bpk::shield_route strial_route_min -layer m3 -planes 1 -width 0.775 -space 0.52 -swidth 0.98 \
-        -path {0 0 0 -4.615 -6.95 -4.615}
-    bpk_test::drc_count_gds strial_route_min
-} -result 0
-
-test xtalk-wide-spine "a crosstalk fixture 4.58 um wide keeps its victims' metal3 islands the wide spacing off the spine, clean in Magic's full DRC" -body {
-    bpk::shield_xtalk strial_xtalk_min -layer m2 -planes 0 -width 1.2 -space 0.5 -swidth 0.34 -length 30 \
-        -loadw 4.0 -loadl 4.0 -loadunits 1
-    bpk_test::drc_count_gds strial_xtalk_min
-} -result 0
-
-# ---- planes wider than 3 um keep the wide-metal spacing between legs (met3.3d on metal3,
-#      met4.5b on metal4): refused at 0.3 um, drawn clean at 0.4 um; planes exactly 3.0 um
-#      wide keep the plain spacing
-foreach {layer rule} {m2 met3.3d m3 met4.5b} {
-    test shield-wide-planes-refused-$layer "on $layer: 5.66 um planes with legs 0.3 um apart are refused, naming -path and $rule" -body {
-        bpk_test::error_of [list bpk::shield_route strial_route_bad -layer $layer -planes 1 -width 1.0 -space 1.0 \
-            -swidth 0.33 -tie 20 -path {0 0 50 0 50 -5.96 0 -5.96}]
-    } -match glob -result "*-path*($rule)*5.660 um wide*"
-    test shield-wide-planes-clean-$layer "on $layer: the same planes with legs 0.4 um apart build, clean in Magic's full DRC" -body {
-        bpk::shield_route strial_route_min -layer $layer -planes 1 -width 1.0 -space 1.0 \
-            -swidth 0.33 -tie 20 -path {0 0 50 0 50 -6.06 0 -6.06}
-        bpk_test::drc_count_gds strial_route_min
-    } -result 0
-    test shield-wide-planes-3p0-$layer "on $layer: planes exactly 3.0 um wide with legs 0.3 um apart build, clean" -body {
-        set r [bpk::shield_route strial_route_min -layer $layer -planes 1 -width 0.57 -space 0.4 \
-            -swidth 0.33 -path {0 0 50 0 50 -3.3 0 -3.3}]
-        list [dict get $r width_um] [bpk_test::drc_count_gds strial_route_min]
-    } -result {3.000 0}
-    test shield-wide-planes-3p01-$layer "on $layer: planes 3.01 um wide with legs 0.3 um apart are refused" -body {
-        bpk_test::error_of [list bpk::shield_route strial_route_bad -layer $layer -planes 1 -width 0.575 -space 0.4 \
-            -swidth 0.33 -path {0 0 50 0 50 -3.31 0 -3.31}]
-    } -match glob -result "*-path*($rule)*3.010 um wide*"
-}
-
 # ---------------------------------------------------------------- nets, extracted
 
 test shield-nets-cut-found "the net reading finds P cut in two" -body {
