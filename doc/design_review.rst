@@ -155,7 +155,7 @@ Second review: the path, before it is built
      - false pass
      - Noise that passes through the chopper is taken as current at the virtual ground and
        weighted per window (G2). The OTA's own noise is added once as a sampled variance (T3).
-     - the weighting tests of ``design/gm_sizing.tcl``; ``noise_db`` against the hand figure
+     - ``tests/gm_sizing.test`` gm-noise-1.1 to 1.5; ``noise_db`` against the hand figure
      - weighting covered, bench not built
    * - G1
      - The planned mirror copies are slow. One pole of 10 ns reads 46 dB on its own, and the
@@ -164,15 +164,17 @@ Second review: the path, before it is built
      - The signal reaches the choppers through fast nodes only (a common-gate divider). With
        CHOP on the chip grid the delay turns into a gain, and the budget moves to the clocks
        (U2).
-     - the delay tests of ``design/gm_sizing.tcl``; the Gm bench's ``delay_ns``
+     - ``tests/gm_sizing.test`` gm-delay-2.1 to 2.8 (10 ns unchopped 45.6 dB, 3 ns 56 dB,
+       3 ns chopped on the grid 68 dB, each against numpy); the Gm bench's ``delay_ns``
      - hand model covered, bench not built
    * - G2
      - Holding the chopper at +1 in the noise weight piles flicker onto low frequencies. The
        mirror's noise reads 6.8 dB high, so a path on budget fails.
      - false fail
      - Each window's own chip transform from a fixed f_low = 10 Hz, averaged over 16 windows.
-     - white noise gives Tc·Si/(2C²) with either weight; 1/f reads lower with the chips
-     - covered by the sizing script's tests
+     - ``tests/gm_sizing.test`` gm-noise-1.1 to 1.5 (white noise gives Tc·Si/(2C²) with
+       either weight; 1/f reads lower with the chips)
+     - covered
    * - G3
      - A reset that clamps both inputs and outputs to VCM runs the OTA open loop on its
        offset and leaves 0.3 to 0.5 V on the caps.
@@ -235,16 +237,19 @@ Review of the built library
      - Every ring and route size is judged by signoff's lvs inside a fixture that holds a
        device. The ring check confirms each port's node, and the route check reads the
        planes.
-     - the fixtures at drc, lvs and pex; the survivors as cases in ``tests/cases/``
-     - see the table's end
+     - the fixtures at drc, lvs and pex (30 of 30); ``tests/layout/guardring.test``
+       guardring-fault-m09 to m20, each by the ring check and by lvs on the fixture's copy;
+       ``tests/layout/shield_route.test`` shield-fault-m30-plane-check and -fixture
+     - covered, all six survivors caught
    * - P5
      - A designer's own size lands in our ``build/`` and fails the next ``rebuilt``, and a
        generated symbol needs a search path and a manual include.
      - usability
      - An output folder for one-off cells, symbols that bring their netlist, a user xschemrc
        and a README section.
-     - a test that builds a size elsewhere and simulates it in a kit schematic
-     - see the table's end
+     - ``tests/own_cell.test`` (a size built with ``make cell``, placed with kit symbols,
+       netlisted by xschem and simulated; nothing lands in ``views/`` or ``build/views``)
+     - covered
 
 Third review: the revised measure
 ---------------------------------
@@ -285,14 +290,16 @@ Third review: the revised measure
      - Fitting on 16 windows biases the figure high (45.0 dB reads 45.56 dB).
      - false pass
      - The residual is scaled by N/(N − 1).
-     - a planted uncorrelated error at 45.5 dB reads under 46 dB on average over seeds
-     - not built
+     - ``tests/gm_sizing.test`` gm-measure-3.1 (the N/(N − 1) scaling); the Gm window post
+       script's planted 45.5 dB case
+     - scaling covered, bench not built
    * - T5
      - One gain and offset for both integrators while other static errors count in full.
      - inconsistent measure
      - Only the gain is fitted. The budget holds the A/B gain difference (0.2 %) and static
        offsets (0.3 mV).
-     - ``design/path_budget.tcl``; the offset-planted OTA copy through the integ bench
+     - ``tests/path_budget.test`` budget-terms-2.1 to 2.4; the offset-planted OTA copy
+       through the integ bench
      - budget covered, bench not built
 
 Exploratory runs E2 and E3
@@ -343,7 +350,8 @@ Fourth review: the chopper-stabilised transconductor
      - breaks a row
      - Separate un-chopper gates at each Gm copy's output, and a C_p·f_swap/A term in the
        budget.
-     - ``design/path_budget.tcl``; the integ bench with the wire as a lumped capacitor
+     - ``tests/path_budget.test`` budget-terms (leak 57.0 dB against the review's 57.5 dB);
+       the integ bench with the wire as a lumped capacitor
      - budget covered, bench not built
    * - U2
      - With CHOP on the chip grid a delay is a gain of 0.4 % per ns a copy, so unequal copy
@@ -351,16 +359,19 @@ Fourth review: the chopper-stabilised transconductor
      - breaks a row
      - Copies' effective delays matched within 0.25 ns, PHI within 2 ns of CHOP, one CHOP net
        routed mirror-symmetric to both un-choppers.
-     - the budget script; planted skews in the Gm window bench
-     - budget covered, bench not built
+     - ``tests/gm_sizing.test`` gm-delay-2.*; ``tests/frame_timing.test`` 4.14 to 4.18 (every
+       CHOP edge on the chip grid); planted skews in the Gm window bench
+     - budget and timing covered, bench not built
    * - U3
      - At 76 CPU-s a chopped frame the CI table was three times short, and with CHOP the
        offset window must start on a CHOP edge.
      - budget
-     - The frame cost is measured at the Gm bench. 800 kHz CHOP is weighed against flicker.
-     - the frame cost printed by the benches; a test that the offset window starts on a CHOP
-       edge
-     - open
+     - The frame cost is measured at the Gm bench. CHOP runs at 800 kHz (4 periods a chip),
+       which removes flicker as well as 1 MHz does (ss −48.78 against −48.79 dB) with 20 %
+       fewer edges.
+     - ``tests/gm_sizing.test`` gm-noise-1.6, 1.7 (steering weight, offset window on a CHOP
+       edge); the frame cost printed by the benches
+     - choice covered, frame cost not measured
    * - U4
      - The layout check named only PHI and PHIB, while CHOP and every net it drives switch at
        the virtual ground. 0.17 fF of differential coupling uses the whole offset budget.
