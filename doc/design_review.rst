@@ -145,8 +145,8 @@ Second review: the path, before it is built
      - breaks every path row
      - A start-up device that conducts only while the output common mode is low. Every path
        bench starts from VDD ramped from 0 V with every capacitor discharged.
-     - ``tests/ota_sizing.test`` ota-startup-* (the sized devices, flat, return to VCM from
-       the latched state at tt, ss and ff) and ota-startup-removed-* (a copy without the
+     - ``tests/ota_sizing.test`` the ota-startup tests (the sized devices, flat, return to VCM from
+       the latched state at tt, ss and ff) and ota-startup-removed tests (a copy without the
        device stays latched); the OTA start-up bench; the integ bench's ramp start
      - sized, schematic bench not built
    * - S2
@@ -219,7 +219,7 @@ Review of the built library
      - The outputs are held at VCM, and the row's cell is the path's bias mirror. A stretch
        row prints the 40-sample mismatch.
      - both rows at 18 points (worst 0.082 %); ``tests/mirror_ratio.test``
-       mirror-ratio-second, mirror-ratio-skew-*, mirror-mismatch-pelgrom,
+       mirror-ratio-second, the mirror-ratio-skew cases, mirror-mismatch-pelgrom,
        mirror-mismatch-factor-two
      - error covered; the stretch mismatch reads 2.20 % at 3σ against 1 %
    * - P3
@@ -359,7 +359,7 @@ Fourth review: the chopper-stabilised transconductor
      - breaks a row
      - Copies' effective delays matched within 0.25 ns, PHI within 2 ns of CHOP, one CHOP net
        routed mirror-symmetric to both un-choppers.
-     - ``tests/gm_sizing.test`` gm-delay-2.*; ``tests/frame_timing.test`` 4.14 to 4.18 (every
+     - ``tests/gm_sizing.test`` gm-delay-2.1 to 2.8; ``tests/frame_timing.test`` 4.14 to 4.18 (every
        CHOP edge on the chip grid); planted skews in the Gm window bench
      - budget and timing covered, bench not built
    * - U3
