@@ -1,9 +1,8 @@
-# capmim_array (issue 4): the path's size first (the integration caps: four groups of 1 pF,
-# A+ A- B+ B-, 4 x 4 units of 11 x 11 um, about 250 fF a unit), a small 2-group one with an
-# oblong unit (so LVS reads W and L the right way round), and a larger 5 x 5 one with a
-# binary-like split (1 4 8 12) whose odd group takes the centre cell.
-# lib/build_cells.tcl sources cells/*.tcl in name order, which puts this file before
-# primitives.tcl, where bpk::cells::add is defined: load that first when it is missing.
+# capmim_array sizes: the path's integration caps first
+# The path's array holds four groups of 1 pF (A+ A- B+ B-), 4 x 4 units of 11 x 11 um, about
+# 250 fF a unit. The 2 x 2 size has an oblong unit, so LVS reads W and L the right way round,
+# and the 5 x 5 size splits 1 4 8 12 with its odd group on the centre cell.
+# This file sorts before primitives.tcl, which defines bpk::cells::add, so it loads that first.
 if {[info commands ::bpk::cells::add] eq ""} {
     source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 }

@@ -1,38 +1,4 @@
-# bpk::capmim_array: an array of equal sky130_fd_pr__cap_mim_m3_1 units, grouped in a
-# common-centroid pattern, with a ring of dummy units around the grouped core.
-#
-#   -w -l        one unit's MiM cap (the mimcap rectangle): width along x, length along y
-#   -rows -cols  the grouped core, in units
-#   -groups      unit counts of the groups {n1 n2 ...}; they fill the core exactly
-#   -dummies     rings of dummy units around the core (0, 1 or 2)
-#   -tie         the group whose bottom plate the dummies join (top and bottom plate of a
-#                dummy are shorted, so a dummy is no capacitance, only the same etch
-#                surroundings for the edge units)
-# Ports: T1 ... Tn (top plates, on the east edge), B1 ... Bn (bottom plates, on the west edge).
-#
-# Floorplan (x to the east, y to the north), units on one x and one y pitch:
-#
-#   west edge | B buses (metal3, one a group) | dummy col | core cols ... | dummy col | T buses (metal4) | east edge
-#
-#   Every unit: mimcap on a metal3 bottom plate; the plate runs past the cap on the west in
-#   a strip that holds the via2 down to the unit's bottom-plate track; mimcc and metal4 over
-#   the cap are the top plate.
-#   Under each row: metal2 bottom-plate tracks, one a group in the row (and the dummies'
-#   group), shielded from the top plates by the plates themselves; they run to the west edge,
-#   where the B buses join the rows.
-#   Above each core row: a channel of metal3 top-plate tracks, one a group in the row, at
-#   the kit's MiM-to-unrelated-metal3 distance from both rows; each unit's metal4 top plate
-#   runs north as a stub over its own plate and the channel to its group's track (via3).
-#   The tracks run east, between the units, to the T buses.
-# So no top-plate wire passes over another group's unit, top and bottom wiring never cross
-# (bottoms on the west and under the plates, tops in the channels and on the east), and each
-# group's top-to-bottom capacitance is its units' own.
-#
-# The groups' pattern: cells pair with their mirror through the core's centre; each group
-# takes whole pairs (and the centre cell, for the one group with an odd count when the core
-# has a centre cell), so every group's centroid is the core's centre. Pairs are handed out
-# in a weighted round robin, row by row, every other row turned by half a row, which gives
-# a Latin square for four equal groups in 4 x 4.
+# MiM capacitor array: equal cap_mim_m3_1 units in common-centroid groups, ringed by dummies
 
 # ---------------------------------------------------------------- MiM rules
 #
@@ -63,6 +29,10 @@ proc bpk::capmim::unit {x0 y0 x1 y1 west} {
 
 # ---------------------------------------------------------------- the pattern
 
+# Cells pair with their mirror through the core's centre and each group takes whole pairs
+# (and the centre cell, for the one odd group when the core has one), so every group's
+# centroid is the core's centre. Pairs go out in a weighted round robin, row by row, every
+# other row turned by half a row, which gives a Latin square for four equal groups in 4 x 4.
 # Common-centroid assignment of COUNTS (units a group) to a ROWS x COLS core. Returns the
 # core as a list of rows (row 0 the southmost), each a list of group numbers (1-based).
 # Fails, naming -groups, when the counts do not fill the core or a group cannot sit with
@@ -165,6 +135,8 @@ proc bpk::capmim::centroids {grid} {
 
 # ---------------------------------------------------------------- the generator
 
+# Ports T1 ... Tn on the east edge, B1 ... Bn on the west. A dummy's plates are shorted to
+# the -tie group's bottom plate, so a dummy adds no capacitance between T and B.
 proc bpk::capmim_array {cellname args} {
     set o [bpk::options bpk::capmim_array {
         {w       len  11.0  mim_width_min}
@@ -273,6 +245,12 @@ proc bpk::capmim_array {cellname args} {
     }
 
     # ---- place: pitches and origins (nm)
+    # West to east: B buses (metal3), dummy column, core, dummy column, T buses (metal4).
+    # Bottom-plate tracks (metal2) run under each row to the west, below the plates that
+    # screen them. Top-plate tracks (metal3) run in a channel above each core row, capm.11
+    # clear of both rows, and each unit's metal4 plate reaches its track by a stub over its
+    # own plate. No top-plate wire passes over another group's unit, and top and bottom
+    # wiring never cross, so each group's capacitance is its own units'.
     # x: unit to unit, a plate's strip and the unrelated-metal3 distance (capm.11) clear of
     #    the next cap, and the plates at least the bottom-plate spacing (capm.2b) apart
     set gap_x [expr {max($strip + $m3cap, 2 * $m3e + [{*}$R mim_plate_space], [{*}$R mim_space])}]

@@ -1,13 +1,4 @@
-# Design rules of sky130A that the bpk generators draw to, in nanometres.
-#
-# Where Magic's technology file states a rule (its drc section), the value is read from
-# there by the rule's name, so a kit update moves the layout with it. Rules that Magic
-# only checks through CIF operators (no number in a width/spacing/surround statement) are
-# named here with their values from the kit's design rule manual, each with its rule id.
-#
-# Magic draws contacts as areas of a contact type (ndc, pdc, psc, nsc, pc, mcon, via1 ...)
-# and cuts them on GDS output, so the "width" of a contact type below is the smallest
-# drawn contact area (cut plus both enclosures), as the tech file states it.
+# sky130A design rules the bpk generators draw to, in nanometres
 
 namespace eval bpk::rules {
     variable value [dict create]
@@ -15,6 +6,9 @@ namespace eval bpk::rules {
     variable kit ""
     variable techfile ""
 
+    # Read from Magic's technology file by rule name, so a kit update moves the layout with
+    # it. A contact type's "width" there is the whole drawn contact area (cut and both
+    # enclosures), because Magic cuts contacts only on GDS output.
     # name            statement  rule id        text that must appear in the statement
     variable from_tech {
         diff_width        width    diff/tap.1    {*ndiff}
