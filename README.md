@@ -1,74 +1,111 @@
 # bottomplate-kit
 
 Analog layout primitives and blocks on SKY130 (sky130A, 1.8 V devices `nfet_01v8`,
-`pfet_01v8`, `cap_mim_m3_1`), for integrators that sit beside logic and pick up its clock:
-shielding, symmetry and supply rejection are the point.
+`pfet_01v8`, `cap_mim_m3_1`), for integrators that sit beside logic and pick up its clock.
+Shielding, symmetry and supply rejection are the point.
 
-1. **Primitive library** (`lib/`, package `bpk`): Magic Tcl generators, each writing a Magic
-   cell, an xschem symbol and a SPICE netlist (written from the parameters, never from the
-   layout, so LVS compares two descriptions).
-2. **One path of a parallel segmented compressive-sensing front-end**: transconductor, Bernoulli
-   ±1 chopper, ping-pong integrator with two-stage OTAs, built only from the primitives, laid
-   out in a guard ring with shielded chip-clock lines (not built yet).
+1. **Primitive library** (`lib/`, package `bpk`). Magic Tcl generators, each writing a Magic
+   cell, an xschem symbol and a SPICE netlist. The netlist is written from the parameters,
+   never from the layout, so LVS compares two descriptions.
+2. **One path of a parallel segmented compressive-sensing front-end**: a chopper-stabilised
+   transconductor, a Bernoulli ±1 chopper and a ping-pong integrator with two-stage OTAs,
+   built only from the primitives and laid out in a guard ring with shielded chip-clock lines.
+   The hand sizing is done (`design/`, `doc/ota_sizing.md`, `doc/gm_sizing.md`); the
+   schematics, benches and layout are not built yet.
 3. **A two-port 8 × 8 register file** on an 8T bitcell (not built yet).
 4. **Views**: LEF, Verilog-A, Verilog, Liberty, datasheet (not built yet).
 
-The plan of record and its reasons are in the project's planning documents; the design
-review's findings and what covers each are in `doc/design_review.rst`.
+The design review's findings, and the test or run that covers each, are in
+`doc/design_review.rst`.
 
 ## Commands
 
-    make signoff    # builds every cell, netlist and bench from source, then signs off
-    make test       # the project's tests (tcltest); ends in 'N passed, N failed'
+| command | what it does |
+|---|---|
+| `make signoff` | builds every cell, netlist and bench from source, then signs off each configuration |
+| `make test` | the project's tests (tcltest), ending in `N passed, N failed` |
+| `make cells` | every listed cell into `build/` |
+| `make cell GEN=… NAME=… OUT=… ARGS="…"` | one cell of your own size into a folder of your own (below) |
+| `make benches` | the xschem benches netlisted into `build/benches/` |
+| `make timing` | frame timing, chip sequences and control waveforms into `build/timing/` |
+| `make gmid` | gm/Id tables of the kit's devices (`design/gmid/`, committed) |
+| `make sizing` | hand sizing into `design/sizes/`, then the path's current and error budgets |
+| `make update-views` | fresh symbols and netlists into `views/`, which signoff compares with the next build |
+| `make lock` | copies the locked specification |
+| `make characterise` | the full conditions (`cspath_full`, `regfile_full`), not run by CI |
 
-Both run on a fresh machine: `make` installs what is missing (apt, pip) first and fails,
-naming it, on what it cannot install. Other targets: `make cells` (every listed cell into
-`build/`), `make cell` (one cell of your own size into a folder of your own, below),
-`make benches` (xschem benches netlisted), `make timing` (frame timing),
-`make gmid` (gm/Id tables of the kit's devices), `make sizing` (hand sizing into `design/sizes/`, then the path's current and error budgets),
-`make update-views` (copy fresh symbols and netlists into `views/`, which CI compares with
-the next build), `make lock` (copy the locked specification), `make characterise` (the full
-conditions, not run by CI).
+Every target runs on a fresh machine. `make` installs what is missing (apt, pip) first and
+fails, naming it, on what it cannot install.
 
 ## Sign-off
 
 The project is judged by the machine's `signoff` command, configured in `signoff/NAME.toml`
-(`primitives`, `cspath`, `regfile` in CI; `cspath_full`, `regfile_full` by
-`make characterise`). `make signoff` prints each configuration's run and its spec table
-(the figures at every corner), then the open items, and ends with one verdict line for each
-configuration, which is the last line of that configuration's run. **Only `SIGNOFF PASS` is
-signed off.** `SIGNOFF OPEN` means that everything that fails is on `signoff/pending`, the
-one list of what is not met or not built. `make signoff JOBS=2` gives signoff two cores (all
-of them by default). The locked specification (`signoff/*.limits.toml`) is a copy that is
-never edited.
-
-## Tools it needs
-
-Magic (with the sky130A rc file), netgen, xschem, ngspice, KLayout, the sky130A kit under
-`$PDK_ROOT`, tclsh 8.6 with tcllib (tcltest), Python 3 with numpy (spectra and numeric
-cross-checks only), and `signoff`.
+(`primitives`, `cspath` and `regfile` in CI, `cspath_full` and `regfile_full` by
+`make characterise`). `make signoff` prints each configuration's run and its spec table (the
+figures at every corner), then the open items, and ends with one verdict line for each
+configuration, the last line of that configuration's run. **Only `SIGNOFF PASS` is signed
+off.** `SIGNOFF OPEN` means that everything that fails is on `signoff/pending`, the one list
+of what is not met or not built. `make signoff JOBS=2` gives signoff two cores (all of them by
+default). The locked specification (`signoff/*.limits.toml`) is a copy that is never edited.
 
 ## Generators
 
-| generator | draws | parameters | cells | figures (run) |
-|---|---|---|---|---|
-| `bpk::tgate` | NMOS and PMOS in parallel between A and B; EN/ENB gate tracks; p-tap VSS and n-tap VDD rails, and a tap column at each end of a row whose fingers the rail cannot reach | `-wn -wp` (total, um), `-l`, `-nf` | `tgate_n0p42_p0p84_l0p15`, `tgate_n1p0_p2p0_l0p15`, `tgate_n1p5_p3p0_l0p15` (the chopper's), `tgate_n2p0_p4p0_l0p15_nf2`, `tgate_n0p42_p20p0_l5p0`, `tgate_n20p0_p0p42_l0p15`, `tgate_n30p0_p30p0_l0p15`, `tgate_n160p0_p320p0_l0p15_nf16` | `tgate_ron`, the worst over inputs 0.8 to 1.0 V: 130.4 kΩ ≤ 200 at 0.865 V at ss, 0 °C, 1.62 V; 1.52 to 130.4 kΩ over the 18 points (`signoff run -j 2 signoff/primitives.toml`, extracted, 18 points); the former 1/2 µm chopper reads 206.2 kΩ at 0.855 V (doc/library.md) |
-| `bpk::guardring` (and the fixture `bpk::guardring_fixture`) | closed p-tap ring, n-tap ring in n-well, or n-tap ring over deep n-well, li and metal1 strapped; the fixture holds the ring round a device as it is used: from 10 × 6 µm up the library's transmission gate (its VSS rail strapped to a p-tap ring; in an n-tap ring against the top side, its n-well merged with the ring's and its VDD rail strapped to it), in smaller rings one transistor whose body is the ring (an NMOS follower in the isolated p-well of a deep n-well ring) | `-type ptap\|ntap`, `-dnw 0\|1`, `-w -h` (inner box; inside a p-tap ring the metal1 hole is at least 0.14 µm², met1.7, and no side leaves a p+ implant gap under 0.38 µm that the GDS keeps, psdm.1), `-width`; fixture `-device mos\|tgate`, `-fw -fl` (the NMOS width and the length) | `guardring_{ptap,ntap,ntapdnw}_*`, three sizes each and two larger (`guardring_ptap_120p0x80p0_r0p5`, `guardring_ntapdnw_200p0x150p0_r1p0`), each signed off inside its fixture (`…_tgate`, or `…_nfet`, `…_pfet` for the smallest) | drc, lvs and pex clean on all 11 fixtures; wiring 0.84 fF (p-tap, 2 × 2 µm) to 7429 fF (deep n-well, 200 × 150 µm) (`signoff run -j 2 signoff/primitives.toml --only drc,lvs,pex`) |
-| `bpk::diffpair_cc` | two matched devices A and B in two rows, row 1 the same both ways (ABBA…), row 2 with A and B exchanged; dummies at every row end; a half turn maps the cell onto itself with A and B exchanged, so both see the same wiring; tap rails above and below, and a third between the rows where the fingers are longer than the rails can reach | `-type n\|p`, `-w` (a finger, at most 27.58 µm for NMOS and 27.535 µm for PMOS), `-l`, `-nf` (a device, a multiple of 8), `-dummies`, `-pattern` | `diffpair_cc_n_w1p0_l0p5_nf8` (the OTA input pair, provisional until the OTA sizing), `diffpair_cc_n_w0p5_l0p15_nf8`, `diffpair_cc_p_w2p0_l1p0_nf16`, `diffpair_cc_n_w16p0_l0p15_nf8`, `diffpair_cc_p_w16p0_l0p15_nf8`, `diffpair_cc_n_w24p0_l0p15_nf16`, `diffpair_cc_p_w20p0_l0p5_nf32` | `diffpair_offset` (stretch): mean ± 3σ of 40 samples −9.43 to +10.70 mV at tt; DA and DB extracted wiring equal (`signoff run signoff/primitives.toml`) |
-| `bpk::mirror_id` | a reference and k outputs interdigitated in one row, symmetric about its centre, dummies at both ends, one gate bar; a tap rail below the drain tracks, and where its reach falls short of the row a second rail above and a tap column at each end | `-type n\|p`, `-w`, `-l`, `-ratio {r0 … rk}`, `-unit` (fingers a ratio step, even), `-dummies` | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` (the path's bias mirror), `mirror_id_n_w1p0_l2p0_r1x1x1_u4`, `mirror_id_n_w0p5_l0p5_r1x4_u2`, `mirror_id_p_w2p0_l1p0_r4x1x1x1_u2`, `mirror_id_n_w16p0_l0p15_r1x1_u2`, `mirror_id_p_w16p0_l0p15_r1x1_u2`, `mirror_id_n_w24p0_l0p15_r1x1x1x1x1x1x1x1x1_u2`, `mirror_id_p_w20p0_l0p5_r4x4_u8` | `mirror_ratio_error`, outputs at 0.9 V: worst 0.082 % ≤ 1 at ff, 0 °C; 0.008 to 0.082 % over the 18 points; `mirror_ratio_mismatch` (stretch): output 1 mean 0.086 %, 3σ 2.20 % over 40 samples at tt, over its 1 % (Pelgrom σ 0.66 %) (`signoff run -j 2 signoff/primitives.toml`, extracted; doc/library.md) |
-| `bpk::capmim_array` | equal `cap_mim_m3_1` units, groups in a common-centroid pattern, a ring of dummy units, bottom plates out on the west edge, top plates on the east | `-w -l` (unit, 2 to 20 µm), `-rows -cols`, `-groups {n …}`, `-dummies 0–2`, `-tie` | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` (the path's four 1 pF groups), `capmim_array_2x2_g2_2_w6p0_l4p0`, `capmim_array_5x5_g1_4_8_12_w8p0_l8p0` | `cap_ratio_error` worst 0.104 % ≤ 0.5 at ff, 0 °C, 1.62 V; 0.081 to 0.104 % (`signoff run signoff/primitives.toml`, extracted, 18 points); about 1040 fF a group at tt |
-| `bpk::shield_route` (and the fixtures `bpk::shield_route_fixture`, `bpk::shield_xtalk`) | a P/N pair with grounded shield wires on both sides on one layer, optional shield planes above and below tied by via stacks, bends, ports at both ends; the crosstalk fixture adds a victim wire outside each shield, each ending on its own MiM load (top plate the victim, bottom plate SHIELD); the route fixture ends P and N on a MiM load each at both ends of the path (bottom plates SHIELD), so lvs sees a cut or a short anywhere along it | `-path` or `-length`, `-layer m2\|m3`, `-width`, `-space`, `-swidth`, `-planes 0\|1`, `-tie`; route fixture `-load` (square MiM unit, 2.5 µm); crosstalk fixture (metal2 only) `-length`, `-vspace`, `-vwidth`, `-loadw`, `-loadl`, `-loadunits` | `shield_route_m2pl_w0p2_s0p2_300um_b1` (the path's PHI/PHIB), `shield_route_m3_w0p3_s0p3_20um_b0`, `shield_route_m3pl_w0p4_s0p3_800um_b2`, and larger: `shield_route_m2pl_w0p2_s0p2_1800um_b6` (a serpentine), `shield_route_m3pl_w1p0_s0p5_1200um_b3`, `shield_route_m2pl_w1p0_s1p0_146um_b4` (planes 5.66 µm wide, legs at the 0.4 µm wide-metal spacing); each signed off inside its fixture (`…_mim`); `shield_xtalk_m2pl_w0p2_s0p2_100um` (loads 2 × 15.625 × 15.625 µm, 1000.3 fF by the kit's carea and cperi) | drc, lvs and pex clean on the six route fixtures, extracted with the wires' resistance; wiring 16.6 fF (20 µm) to 1433 fF (1800 µm) (`signoff run -j 2 signoff/primitives.toml --only drc,lvs,pex`). `shield_crosstalk` worst 20.3 µV ≤ 200 at ff, 0 °C, 1.98 V (`signoff run signoff/primitives.toml`, extracted with the wires' resistance, 18 points, 16.2 to 20.3 µV); 3.1 µV at the load with the shield tied at x = 0 only, 0.73 µV tied at both ends (`ngspice -b tests/cases/shield_rc_ladder.sp`; signoff's netlist is the more pessimistic: the design review table, finding I5-1); the fault's copy reads 6832 to 10552 µV |
+| generator | draws | parameters |
+|---|---|---|
+| `bpk::tgate` | NMOS and PMOS in parallel between A and B, EN and ENB gate tracks, p-tap VSS and n-tap VDD rails | `-wn -wp` (total, µm), `-l`, `-nf` |
+| `bpk::guardring` | a closed p-tap ring, an n-tap ring in n-well, or an n-tap ring over deep n-well, li and metal1 strapped | `-type ptap\|ntap`, `-dnw 0\|1`, `-w -h` (inner box), `-width` |
+| `bpk::guardring_fixture` | a ring round a device as it is used: the library's transmission gate from 10 × 6 µm up, one transistor whose body is the ring in smaller rings | the ring's, and `-device mos\|tgate`, `-fw -fl` |
+| `bpk::diffpair_cc` | matched devices A and B over two rows (ABBA… over BAAB…), dummies at every row end; a half turn maps the cell onto itself with A and B exchanged | `-type n\|p`, `-w` (a finger), `-l`, `-nf` (a device, a multiple of 8), `-dummies`, `-pattern` |
+| `bpk::mirror_id` | a reference and k outputs interdigitated in one row, symmetric about its centre, dummies at both ends, one gate bar | `-type n\|p`, `-w`, `-l`, `-ratio {r0 … rk}`, `-unit` (fingers a ratio step, even), `-dummies` |
+| `bpk::capmim_array` | equal `cap_mim_m3_1` units in common-centroid groups, a ring of dummy units, bottom plates out on the west edge and top plates on the east | `-w -l` (unit, 2 to 20 µm), `-rows -cols`, `-groups {n …}`, `-dummies 0–2`, `-tie` |
+| `bpk::shield_route` | a P/N pair with grounded shield wires on both sides, optional shield planes above and below tied by via stacks, bends, ports at both ends | `-path` or `-length`, `-layer m2\|m3`, `-width`, `-space`, `-swidth`, `-planes 0\|1`, `-tie` |
+| `bpk::shield_route_fixture` | a route with a MiM load on P and N at both ends (bottom plates on SHIELD), so lvs sees a cut or a short anywhere along it | the route's, and `-load` |
+| `bpk::shield_xtalk` | the path's cross-section with a victim wire outside each shield, each ending on its own 1 pF MiM load | `-length`, `-vspace`, `-vwidth`, `-loadw`, `-loadl`, `-loadunits` |
 
-Rule values are read from the kit's Magic technology file by rule name (`lib/rules.tcl`);
-those Magic checks only through CIF layers are named there with their rule ids.
+The listed sizes are in `cells/*.tcl`, three or more a generator: the size that the path uses,
+smaller ones and larger ones. Rings and routes are signed off inside their fixtures. Each size
+that the path uses has a role there:
 
-Every MOS row lies within the kit's latch-up reach of a tap contact (LU.2 from a p-tap,
-LU.3 from an n-tap, both 14.915 µm, summed from the grow steps of the technology file's DRC
+| role | cell |
+|---|---|
+| chopper switch | `tgate_n1p5_p3p0_l0p15` |
+| OTA input pair | `diffpair_cc_n_w1p0_l0p5_nf8` (provisional until the OTA schematic) |
+| bias mirror | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` |
+| integration caps | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` |
+| PHI/PHIB route | `shield_route_m2pl_w0p2_s0p2_300um_b1` |
+| crosstalk fixture | `shield_xtalk_m2pl_w0p2_s0p2_100um` |
+
+Rule values are read from the kit's Magic technology file by rule name (`lib/rules.tcl`).
+Rules that Magic checks only through CIF layers are named there with their rule ids.
+
+Every MOS row lies within the kit's latch-up reach of a tap contact (LU.2 from a p-tap, LU.3
+from an n-tap, both 14.915 µm, summed from the grow steps of the technology file's DRC
 layers). A generator adds taps where its rails fall short and refuses a size that its taps
 still cannot reach, naming the option and the rule. For example, `bpk::tgate -nf 16 -l 2.0`
-builds NMOS fingers up to 14.04 µm and PMOS fingers up to 13.995 µm, because a row that
-long is out of reach of its end columns. A long mirror row's limit falls with its number
-of drain tracks (27.51 µm with one output, 24.71 µm with eight).
+builds NMOS fingers up to 14.04 µm, and a long mirror row's limit falls with its number of
+drain tracks (27.51 µm with one output, 24.71 µm with eight). Inside a p-tap ring the metal1
+hole must be at least 0.14 µm² (met1.7), and shield planes wider than 3 µm keep the wide-metal
+spacing between legs (met3.3d, met4.5b).
+
+## The library's figures
+
+All from `signoff run signoff/primitives.toml`, extracted, at the 18 points (tt, ss, ff ×
+0 and 85 °C × 1.62, 1.80 and 1.98 V), except the stretch rows (40 Monte Carlo samples at tt).
+
+| row | cell | worst | limit | where | least |
+|---|---|---|---|---|---|
+| `tgate_ron` (worst over inputs 0.8 to 1.0 V) | `tgate_n1p5_p3p0_l0p15` | 130.4 kΩ at 0.865 V | ≤ 200 kΩ | ss, 0 °C, 1.62 V | 1.52 kΩ |
+| `mirror_ratio_error` (outputs at 0.9 V) | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` | 0.082 % | ≤ 1 % | ff, 0 °C | 0.008 % |
+| `cap_ratio_error` | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` | 0.104 % | ≤ 0.5 % | ff, 0 °C, 1.62 V | 0.081 % |
+| `shield_crosstalk` (with the wires' resistance) | `shield_xtalk_m2pl_w0p2_s0p2_100um` | 20.3 µV | ≤ 200 µV | ff, 0 °C, 1.98 V | 16.2 µV |
+| `diffpair_offset` (stretch, mean ± 3σ) | `diffpair_cc_n_w1p0_l0p5_nf8` | −9.43 to +10.70 mV | none | tt | |
+| `mirror_ratio_mismatch` (stretch, mean ± 3σ) | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` | −2.12 to +2.29 %, missed | ≤ 1 % | tt | |
+
+The former 1/2 µm chopper switch reads 206.2 kΩ at 0.855 V at ss, 0 °C, 1.62 V, which is why
+the chopper moved to 1.5/3 µm (`doc/library.md`, with the charge this costs). The crosstalk
+figure is pessimistic: a distributed ladder of the same route reads 3.1 µV at the load
+(`ngspice -b tests/cases/shield_rc_ladder.sp`, finding I5-1 of the review table). The shield
+fault's copy reads 6832 to 10552 µV.
 
 ## Using the library in your own design
 
@@ -104,6 +141,16 @@ ngspice prints `ron_low = 1.197937e+03` and `ron_high = 2.535958e+03` (Ω at tt,
 1.8 V). The square law gives 720 Ω and 1790 Ω with a threshold of 0.7 V. It reads low because
 it leaves out the short channel's series resistance. `tests/own_cell.test` runs these steps.
 
+## The path's hand sizing
+
+`make sizing` runs `design/gm_sizing.tcl` (the chopper-stabilised transconductor, about 45 s of
+ngspice), `design/ota_sizing.tcl` (the two-stage OTA from the gm/Id tables) and
+`design/path_budget.tcl` (the path's supply current and error budget from both sizes files).
+Each sizing script writes `design/sizes/NAME.tcl`, which names the library generator and
+parameters of every device, so the schematic and the layout read the same sizes. The design
+notes are `doc/gm_sizing.md` and `doc/ota_sizing.md`. The path's ports and timing are in
+`doc/path_ports.md`.
+
 ## Frame timing
 
 The numbers of the documents' low-frequency prototype (*Mixed-Signal Implementation of Analog
@@ -111,7 +158,8 @@ Front-end and ADC for Compressive Sensing*, part "Low-Frequency Prototype with o
 Components"), recomputed by `tclsh design/frame_timing.tcl` (`make timing`). The table
 between the markers is the first table of its `-markdown` output
 (`tclsh design/frame_timing.tcl -markdown > doc/timing.md`, which also holds the phases,
-seeds, full scale and alias figures); `tests/frame_timing.test` fails when either is stale.
+seeds, full scale, CHOP and alias figures). `tests/frame_timing.test` fails when either is
+stale.
 
 <!-- frame timing table: generated, do not edit -->
 | quantity | formula | value | unit | documents' table |
@@ -142,15 +190,23 @@ seeds, full scale and alias figures); `tests/frame_timing.test` fails when eithe
 | chip rate against the real-band Nyquist rate | f_chip/(2·f_max) | 0.5025 | – | - |
 <!-- end of the frame timing table -->
 
-## Layout of the repository
+## Tools it needs
 
-`lib/` generators, `cells/` the listed sizes, `design/` hand analysis, `xschem/` benches,
-`views/` generated symbols and netlists (committed), `signoff/` configurations, the locked
-limits and the pending list, `tests/` tcltest suites with `cases/` (inputs written here),
-`fixtures/` (from elsewhere) and `faults/` (deliberate test bugs), `doc/`, `build/` (all
-outputs; never committed).
+Magic (with the sky130A rc file), netgen, xschem, ngspice, KLayout, the sky130A kit under
+`$PDK_ROOT`, tclsh 8.6 with tcllib (tcltest), Python 3 with numpy (spectra and numeric
+cross-checks only), and `signoff`.
 
-`views/` generated symbols and netlists (committed) with the xschemrc that finds them,
-`signoff/` configurations, the locked limits and the pending list, `tests/` tcltest suites
-with `cases/` (inputs written here), `fixtures/` (from elsewhere) and `faults/` (deliberate
-test bugs), `doc/`, `build/` (all outputs, never committed).
+## Repository layout
+
+| folder | holds |
+|---|---|
+| `lib/` | the generators (package `bpk`) |
+| `cells/` | the listed sizes and the path's roles |
+| `design/` | frame timing, gm/Id tables and reader, hand sizing, sizes files |
+| `xschem/` | benches (`tb_*.sch`) and the benches' xschemrc |
+| `benches/` | post scripts of benches |
+| `views/` | generated symbols and netlists (committed) and the xschemrc for users |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `tests/` | tcltest suites, with `cases/` (inputs written here), `fixtures/` (from elsewhere) and `faults/` (deliberate test bugs) |
+| `doc/` | design notes, the review table, the generated timing tables |
+| `build/` | every output, never committed |
