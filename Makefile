@@ -38,7 +38,7 @@ cell: deps
 
 # Benches netlisted from their xschem schematics (the symbols bring the cells' netlists)
 benches: deps cells $(BENCH_SPICE)
-build/benches/%.spice: xschem/%.sch xschem/xschemrc $(wildcard views/xschem/*.sym)
+build/benches/%.spice: xschem/%.sch xschem/xschemrc $(wildcard views/xschem/*.sym) $(wildcard xschem/*.sym) $(filter-out xschem/tb_%,$(wildcard xschem/*.sch))
 	@mkdir -p build/benches $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o build/benches -N $*.spice $< > build/benches/$*.xschem.log 2>&1 || { cat build/benches/$*.xschem.log; exit 1; }

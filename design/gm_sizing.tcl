@@ -47,16 +47,18 @@ namespace eval gm_sizing {
                    nets {A VR B SR EN VR ENB VDD VDD VDD VSS VSS}}
         replica   {generator bpk::mirror_id -type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2
                    nets {D0 VDD D1 VDD G VCM S SR B VSS}}
-        pbias     {generator bpk::mirror_id -type p -w 0.5 -l 2.0 -ratio {16 16 45 45 8 8 16 16} -unit 2
-                   nets {D0 PG D1 VR D2 D1 D3 D2 D4 VCG D5 NC D6 NBA D7 NBB G PG S VDD B VDD}}
+        pbias     {generator bpk::mirror_id -type p -w 0.5 -l 2.0 -ratio {16 16 8 8 16 16} -unit 2
+                   nets {D0 PG D1 VR D2 VCG D3 NC D4 NBA D5 NBB G PG S VDD B VDD}}
+        pfeed     {generator bpk::mirror_id -type p -w 0.5 -l 2.0 -ratio {9 9} -unit 10
+                   nets {D0 D1 D1 D2 G PG S VDD B VDD}}
         vcg_upper {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {6 6} -unit 2
                    nets {D0 VCG D1 VCG G VCG S VCGL B VSS}}
         vcg_lower {generator bpk::mirror_id -type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2
                    nets {D0 VCGL D1 VCGL G VCGL S VSS B VSS}}
-        divider_p {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {17 1 1} -unit 2
-                   nets {D0 VDD D1 OAP D2 OBP G VCG S D1 B VSS}}
-        divider_n {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {17 1 1} -unit 2
-                   nets {D0 VDD D1 OAN D2 OBN G VCG S D2 B VSS}}
+        divider_p {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {8 9 1 1} -unit 2
+                   nets {D0 VDD D1 VDD D2 OAP D3 OBP G VCG S D1 B VSS}}
+        divider_n {generator bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {8 9 1 1} -unit 2
+                   nets {D0 VDD D1 VDD D2 OAN D3 OBN G VCG S D2 B VSS}}
         chop_in   {generator bpk::tgate -wn 0.42 -wp 0.84 -l 0.15 count 4
                    nets {A INP|INN B GP|GN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
         unchop_a  {generator bpk::tgate -wn 0.42 -wp 0.84 -l 0.15 count 4
@@ -552,7 +554,7 @@ proc gm_sizing::share_current {} {
     variable bias
     set div [dict get $design divider_p]
     set ratio [dict get $div -ratio]
-    set fraction [expr {double([lindex $ratio 1]) / [tcl::mathop::+ {*}$ratio]}]
+    set fraction [expr {double([lindex $ratio end-1]) / [tcl::mathop::+ {*}$ratio]}]
     return [expr {([dict get $bias i_tail] - [dict get $bias i_p]) * $fraction}]
 }
 
@@ -594,8 +596,8 @@ proc gm_sizing::core_deck {corner workdir} {
     }
     append text "let idd = -i(VDD)\necho idd = \$&idd\n"
     foreach side {AP AN BP BN} { append text "let ih = i(VH$side)\necho ihold_[string tolower $side] = \$&ih\n" }
-    append text "let iu = @m.xdivider_p_1.msky130_fd_pr__nfet_01v8\[id\]\necho unit_dc = \$&iu\n"
-    foreach {label device type} {tail xtail_1 n input xinput_p_a n pbias xpbias_2 p share xdivider_p_1 n source xsource_a_p_lo_p p} {
+    append text "let iu = @m.xdivider_p_2.msky130_fd_pr__nfet_01v8\[id\]\necho unit_dc = \$&iu\n"
+    foreach {label device type} {tail xtail_1 n input xinput_p_a n pbias xpfeed_0 p share xdivider_p_2 n source xsource_a_p_lo_p p} {
         set path "@m.$device.msky130_fd_pr__${type}fet_01v8"
         append text "let gmid = $path\[gm\] / $path\[id\]\necho gmid_$label = \$&gmid\n"
     }
@@ -669,7 +671,7 @@ proc gm_sizing::run_core {corner workdir} {
     # each device's noise at 1 MHz, summed by library cell (A^2/Hz)
     set parts [dict create]
     foreach {- device value} [regexp -all -inline -line {^onoise\.m\.x(\w+)\.msky130_fd_pr__[np]fet_01v8\s*=\s*(\S+)$} $out] {
-        if {$device in {divider_p_1 divider_n_1}} {
+        if {$device in {divider_p_2 divider_n_2}} {
             set cell shares_a
         } else {
             regsub {_(\d+|[ab]|[np]\d*)$} $device {} cell
@@ -810,8 +812,8 @@ proc gm_sizing::corner_figures {corner r weights} {
     set tail [dict get $design tail]
     set tail_fingers [expr {[lindex [dict get $tail -ratio] 1] * [dict get $tail -unit]}]
     set di_tail [expr {sqrt(2.0) * [dict get $bias i_tail] * [dict get $r gmid_tail] * [sigma_vt n [dict get $tail -w] [dict get $tail -l] $tail_fingers]}]
-    set pb [dict get $design pbias]
-    set pb_fingers [expr {[lindex [dict get $pb -ratio] 2] * [dict get $pb -unit]}]
+    set pb [dict get $design pfeed]
+    set pb_fingers [expr {[lindex [dict get $pb -ratio] 0] * [dict get $pb -unit]}]
     set i_p [expr {[dict get $bias i_tail] - [divider_fingers all] / double([divider_fingers share]) * $share}]
     set di_p [expr {sqrt(2.0) * $i_p * [dict get $r gmid_pbias] * [sigma_vt p [dict get $pb -w] [dict get $pb -l] $pb_fingers]}]
     set vos_in [expr {sqrt($vos_pair ** 2 + ($di_tail / $gm_pair) ** 2 + ($di_p / $gm_pair) ** 2)}]
@@ -841,7 +843,7 @@ proc gm_sizing::divider_fingers {which} {
     variable design
     set dv [dict get $design divider_p]
     set ratio [dict get $dv -ratio]
-    if {$which eq "share"} { return [expr {[lindex $ratio 1] * [dict get $dv -unit]}] }
+    if {$which eq "share"} { return [expr {[lindex $ratio end-1] * [dict get $dv -unit]}] }
     return [expr {[tcl::mathop::+ {*}$ratio] * [dict get $dv -unit]}]
 }
 

@@ -41,11 +41,12 @@ set gm_sizes {
         degen {generator bpk::tgate params {-wn 0.42 -wp 0.42 -l 9.2} nets {A S1 B S2 EN VR ENB VDD VDD VDD VSS VSS}}
         degen_ref {generator bpk::tgate params {-wn 0.42 -wp 0.42 -l 10.0} nets {A VR B SR EN VR ENB VDD VDD VDD VSS VSS}}
         replica {generator bpk::mirror_id params {-type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2} nets {D0 VDD D1 VDD G VCM S SR B VSS}}
-        pbias {generator bpk::mirror_id params {-type p -w 0.5 -l 2.0 -ratio {16 16 45 45 8 8 16 16} -unit 2} nets {D0 PG D1 VR D2 D1 D3 D2 D4 VCG D5 NC D6 NBA D7 NBB G PG S VDD B VDD}}
+        pbias {generator bpk::mirror_id params {-type p -w 0.5 -l 2.0 -ratio {16 16 8 8 16 16} -unit 2} nets {D0 PG D1 VR D2 VCG D3 NC D4 NBA D5 NBB G PG S VDD B VDD}}
+        pfeed {generator bpk::mirror_id params {-type p -w 0.5 -l 2.0 -ratio {9 9} -unit 10} nets {D0 D1 D1 D2 G PG S VDD B VDD}}
         vcg_upper {generator bpk::mirror_id params {-type n -w 0.42 -l 2.0 -ratio {6 6} -unit 2} nets {D0 VCG D1 VCG G VCG S VCGL B VSS}}
         vcg_lower {generator bpk::mirror_id params {-type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2} nets {D0 VCGL D1 VCGL G VCGL S VSS B VSS}}
-        divider_p {generator bpk::mirror_id params {-type n -w 0.42 -l 2.0 -ratio {17 1 1} -unit 2} nets {D0 VDD D1 OAP D2 OBP G VCG S D1 B VSS}}
-        divider_n {generator bpk::mirror_id params {-type n -w 0.42 -l 2.0 -ratio {17 1 1} -unit 2} nets {D0 VDD D1 OAN D2 OBN G VCG S D2 B VSS}}
+        divider_p {generator bpk::mirror_id params {-type n -w 0.42 -l 2.0 -ratio {8 9 1 1} -unit 2} nets {D0 VDD D1 VDD D2 OAP D3 OBP G VCG S D1 B VSS}}
+        divider_n {generator bpk::mirror_id params {-type n -w 0.42 -l 2.0 -ratio {8 9 1 1} -unit 2} nets {D0 VDD D1 VDD D2 OAN D3 OBN G VCG S D2 B VSS}}
         chop_in {generator bpk::tgate params {-wn 0.42 -wp 0.84 -l 0.15} nets {A INP|INN B GP|GN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS} count 4}
         unchop_a {generator bpk::tgate params {-wn 0.42 -wp 0.84 -l 0.15} nets {A OAP|OAN B GMAP|GMAN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS} count 4}
         unchop_b {generator bpk::tgate params {-wn 0.42 -wp 0.84 -l 0.15} nets {A OBP|OBN B GMBP|GMBN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS} count 4}
