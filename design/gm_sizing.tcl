@@ -1074,6 +1074,7 @@ proc gm_sizing::sizes_text {result} {
     foreach corner {tt ss ff} {
         set f [dict get $corners $corner]
         foreach {key value} [list \
+            delay_ns [format %.2f [expr {[dict get $f delay] * 1e9}]] \
             noise_db [format %.2f [dict get $f noise_chopped_db]] \
             noise_white_db [format %.2f [dict get $f noise_chopped_white_db]] \
             distortion_db [format %.2f [dict get $f distortion_db]] \

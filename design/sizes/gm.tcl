@@ -13,6 +13,7 @@ set gm_sizes {
     chop_periods_per_chip 4
     chop_mhz 0.800
     unchop_node_ff 6.0
+    delay_ns_tt 5.30
     noise_db_tt -50.61
     noise_white_db_tt -49.99
     distortion_db_tt -71.02
@@ -20,6 +21,7 @@ set gm_sizes {
     delay_gain_pct_tt -1.675
     offset_bench_3sigma_mv_tt 4.953
     offset_current_na_tt 6.605
+    delay_ns_ss 5.55
     noise_db_ss -48.78
     noise_white_db_ss -48.26
     distortion_db_ss -71.05
@@ -27,6 +29,7 @@ set gm_sizes {
     delay_gain_pct_ss -1.754
     offset_bench_3sigma_mv_ss 3.986
     offset_current_na_ss 5.926
+    delay_ns_ff 5.05
     noise_db_ff -51.83
     noise_white_db_ff -51.10
     distortion_db_ff -60.84
