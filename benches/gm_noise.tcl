@@ -106,7 +106,10 @@ proc gm_noise::main {argv} {
     }
     set cap [dict get $opts -cap]
     lassign [read_raw [dict get $opts -raw]] frequencies devices
-    set groups [groups $frequencies $devices]
+    # a group with no device (a bench without copy choppers) adds nothing
+    set groups [dict filter [groups $frequencies $devices] script {group table} {
+        expr {[tcl::mathfunc::max {*}[lmap {f s} $table {set s}]] > 0}
+    }]
 
     # the tables end at f_stop, where the white part is taken
     set f_stop [dict get $opts -f_stop]

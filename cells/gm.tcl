@@ -10,7 +10,7 @@ bpk::cells::add mirror_id_p_w0p5_l2p0_r16x16x8x8x16x16_u2 bpk::mirror_id -type p
 bpk::cells::add mirror_id_p_w0p5_l2p0_r9x9_u10       bpk::mirror_id -type p -w 0.5 -l 2.0 -ratio {9 9} -unit 10
 bpk::cells::add mirror_id_n_w0p42_l2p0_r6x6_u2       bpk::mirror_id -type n -w 0.42 -l 2.0 -ratio {6 6} -unit 2
 bpk::cells::add mirror_id_n_w1p0_l0p5_r1x1_u2        bpk::mirror_id -type n -w 1.0 -l 0.5 -ratio {1 1} -unit 2
-bpk::cells::add mirror_id_n_w1p0_l4p0_r12x1x1x1x1_u2 bpk::mirror_id -type n -w 1.0 -l 4.0 -ratio {12 1 1 1 1} -unit 2
+bpk::cells::add mirror_id_n_w1p0_l4p0_r8x1x1x1x1_u2  bpk::mirror_id -type n -w 1.0 -l 4.0 -ratio {8 1 1 1 1} -unit 2
 
 # the common-gate divider: 17 units to VDD in two steps (a ratio step is at most 16), one
 # share to each copy

@@ -65,7 +65,7 @@ namespace eval gm_sizing {
                    nets {A OAP|OAN B GMAP|GMAN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
         unchop_b  {generator bpk::tgate -wn 0.42 -wp 0.84 -l 0.15 count 4
                    nets {A OBP|OBN B GMBP|GMBN EN CHOP|CHOPB ENB CHOPB|CHOP VDD VDD VSS VSS}}
-        cmfb_bias {generator bpk::mirror_id -type n -w 1.0 -l 4.0 -ratio {12 1 1 1 1} -unit 2
+        cmfb_bias {generator bpk::mirror_id -type n -w 1.0 -l 4.0 -ratio {8 1 1 1 1} -unit 2
                    nets {D0 NC D1 CTAP D2 CTAN D3 CTBP D4 CTBN G NC S VSS B VSS}}
         cmfb_ap   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
                    nets {DA VDD DB CMA GA GMAP GB VCM S CTAP B VSS}}
@@ -76,6 +76,10 @@ namespace eval gm_sizing {
         cmfb_bn   {generator bpk::diffpair_cc -type n -w 0.5 -l 2.0 -nf 8
                    nets {DA VDD DB CMB GA GMBN GB VCM S CTBN B VSS}}
     }
+    # The CMFB tails (62.5 nA) sit above the shares' DC on purpose. The sources must follow the
+    # shares at ss, where they run highest against the tails; with 42 nA tails the virtual
+    # grounds settled 54 mV low at ss within every window, and that settling read 47.9 dB on
+    # the schematic's frame (doc/gm.md).
     # each copy's output sources and their CMFB-driven reference: two single-finger PMOS
     # in series (a tgate each, its NMOS held off), so the source runs at a low gm/Id
     foreach copy {a b} {

@@ -41,8 +41,9 @@ layout must keep within 0.25 ns.
 | degen_ref | `tgate -wn 0.42 -wp 0.42 -l 10.0`, diode-connected | its replica at 1 µA |
 | replica | `mirror_id -type n -w 1.0 -l 0.5 -ratio {1 1}` | holds SR at the pair's source voltage |
 | tail | `mirror_id -type n -w 2.0 -l 4.0 -ratio {1 4 4 2 1}` | IBIAS, both tails, the replica's tail, the PMOS bias reference |
-| pbias | `mirror_id -type p -w 0.5 -l 2.0 -ratio {16 16 45 45 8 8 16 16}` | I_D, both feeds, VCG stack, CMFB reference, the OTAs' 1 µA bias inputs |
-| divider_p, divider_n | `mirror_id -type n -w 0.42 -l 2.0 -ratio {17 1 1}` | the common-gate divider, one share to each copy |
+| pbias | `mirror_id -type p -w 0.5 -l 2.0 -ratio {16 16 8 8 16 16}` | I_D, VCG stack, CMFB reference, the OTAs' 1 µA bias inputs |
+| pfeed | `mirror_id -type p -w 0.5 -l 2.0 -ratio {9 9} -unit 10` | both feeds (45 units of two fingers each, on pbias's gate) |
+| divider_p, divider_n | `mirror_id -type n -w 0.42 -l 2.0 -ratio {8 9 1 1}` | the common-gate divider, 17 units to VDD and one share to each copy |
 | vcg_upper, vcg_lower | `mirror_id` diodes | the divider's gate, one unit's Vgs above an input-like Vgs |
 | source_{a,b}_{p,n,ref}_{hi,lo} | `tgate -wn 0.42 -wp 0.42 -l 18.0`, EN at VSS, ENB at the CMFB node | each copy's output sources and their reference, two in series |
 | cmfb_* | `diffpair_cc -type n -w 0.5 -l 2.0 -nf 8`, four, and `mirror_id -ratio {12 1 1 1 1}` tails of 42 nA | each copy's output common mode against VCM |
