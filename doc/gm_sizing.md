@@ -46,7 +46,7 @@ layout must keep within 0.25 ns.
 | divider_p, divider_n | `mirror_id -type n -w 0.42 -l 2.0 -ratio {8 9 1 1}` | the common-gate divider, 17 units to VDD and one share to each copy |
 | vcg_upper, vcg_lower | `mirror_id` diodes | the divider's gate, one unit's Vgs above an input-like Vgs |
 | source_{a,b}_{p,n,ref}_{hi,lo} | `tgate -wn 0.42 -wp 0.42 -l 18.0`, EN at VSS, ENB at the CMFB node | each copy's output sources and their reference, two in series |
-| cmfb_* | `diffpair_cc -type n -w 0.5 -l 2.0 -nf 8`, four, and `mirror_id -ratio {12 1 1 1 1}` tails of 42 nA | each copy's output common mode against VCM |
+| cmfb_* | `diffpair_cc -type n -w 0.5 -l 2.0 -nf 8`, four, and `mirror_id -ratio {8 1 1 1 1}` tails of 62.5 nA | each copy's output common mode against VCM |
 | chop_in, unchop_a, unchop_b | four `tgate -wn 0.42 -wp 0.84 -l 0.15` each | the input chopper and the copies' un-choppers |
 
 ## What the script predicts
@@ -96,7 +96,7 @@ Output of `tclsh design/gm_sizing.tcl`:
 | input offset, one sigma | mV | 11.1 | 11.3 | 10.7 |
 | output offset, chopped (record rms, one sigma) | mV | 3.44 | 2.77 | 4.09 |
 | offset bench, 3 sigma (window from a CHOP edge) | mV | 4.95 | 3.99 | 5.89 |
-| supply current with CMFB, bias and IBIAS | µA | 13.07 | 13.07 | 13.12 |
+| supply current with CMFB, bias and IBIAS | µA | 13.17 | 13.16 | 13.22 |
 
 The Gm spread is 1.33 (ff over ss), and the full-scale output at ff is 1.083 V differential,
 inside the OTA's linear swing (1.125 V at ss, 1.164 V at ff). The density falls from 10 Hz to
@@ -145,8 +145,8 @@ Output of `tclsh design/path_budget.tcl` with the OTA sizes of `design/sizes/ota
 | integrator: leak, settling, charge injection | −57.0 | −85.52 | −84.62 | −85.85 |
 | sum | −46.8 | −49.50 | −47.83 | −50.24 |
 
-Supply current is 120.5 µA against the 150 µA row: two OTAs at 53.69 µA each (their sizes
-file, bias inputs included) and 13.12 µA for the transconductor, its bias and IBIAS.
+Supply current is 120.6 µA against the 150 µA row: two OTAs at 53.69 µA each (their sizes
+file, bias inputs included) and 13.22 µA for the transconductor, its bias and IBIAS.
 
 ## Risks for the schematic
 
@@ -162,8 +162,10 @@ file, bias inputs included) and 13.12 µA for the transconductor, its bias and I
   tens of percent. The schematic must check the share DC at every corner, with ff's margin over
   the peak (1.07 here) the one to watch for distortion.
 - VR sits at 1.44 V at ss, leaving the PMOS that feeds the replica diode about 0.18 V at 1.62 V.
-- The CMFB is modelled here by an ideal reference current. Its loop (42 nA tails, so slow),
-  its sense pairs' load on the virtual grounds and its start-up are for the schematic.
+- The CMFB is modelled here by an ideal reference current. On the schematic its tails were
+  raised from 42 to 62.5 nA, because with 42 nA the sources fell short of the shares at ss and
+  the virtual grounds settled 54 mV low within every window, which cost 5 dB of window error
+  (doc/gm.md).
 - The output stacks' middle nodes lift the density above a few MHz; more capacitance there
   (wiring) moves that rise down towards the CHOP harmonics.
 - The input devices are two separate `diffpair_cc` cells because the library pair ties its

@@ -13,7 +13,7 @@ digital control comes with its complement. The figures below come from
 
 | port | direction | level | what it does |
 |---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | 120.5 µA predicted at ff (two OTAs 107.4 µA, transconductor with its bias 13.1 µA); row 150 µA |
+| VDD, VSS | supply | 1.62 to 1.98 V | 120.6 µA predicted at ff (two OTAs 107.4 µA, transconductor with its bias 13.2 µA); row 150 µA |
 | INP, INN | analog in | common mode 0.9 V, full scale 200 mV peak differential | the transconductor's input, through the input chopper's gates |
 | VCM | analog in | 0.9 V | the dump level of an idle copy, the CMFB reference of the transconductor and the OTAs; carries no DC from the divider, whose idle units go to VDD |
 | IBIAS | current in | 1 µA into the pin | the only reference; tails, PMOS feeds and the OTAs' 1 µA bias inputs are mirrored from it |
