@@ -58,9 +58,11 @@ $(GMID_TABLES) &: design/gmid_tables.tcl signoff/cspath.limits.toml
 	tclsh design/gmid_tables.tcl
 
 # Hand sizing of the path's blocks, one script a line (each writes its design/sizes/ file),
-# then the path's budgets from the sizes files. The OTA reads the transconductor's swing.
+# then the path's budgets from the sizes files. The OTA reads the transconductor's swing, and
+# the transconductor's schematics are drawn from its sizes.
 sizing: gmid
 	tclsh design/gm_sizing.tcl
+	tclsh design/gm_schematic.tcl
 	tclsh design/ota_sizing.tcl
 	tclsh design/path_budget.tcl
 

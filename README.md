@@ -59,6 +59,9 @@ cross-checks only), and `signoff`.
 | `bpk::capmim_array` | equal `cap_mim_m3_1` units, groups in a common-centroid pattern, a ring of dummy units, bottom plates out on the west edge, top plates on the east | `-w -l` (unit, 2 to 20 µm), `-rows -cols`, `-groups {n …}`, `-dummies 0–2`, `-tie` | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` (the path's four 1 pF groups), `capmim_array_2x2_g2_2_w6p0_l4p0`, `capmim_array_5x5_g1_4_8_12_w8p0_l8p0` | `cap_ratio_error` worst 0.104 % ≤ 0.5 at ff, 0 °C, 1.62 V; 0.081 to 0.104 % (`signoff run signoff/primitives.toml`, extracted, 18 points); about 1040 fF a group at tt |
 | `bpk::shield_route` (and the fixtures `bpk::shield_route_fixture`, `bpk::shield_xtalk`) | a P/N pair with grounded shield wires on both sides on one layer, optional shield planes above and below tied by via stacks, bends, ports at both ends; the crosstalk fixture adds a victim wire outside each shield, each ending on its own MiM load (top plate the victim, bottom plate SHIELD); the route fixture ends P and N on a MiM load each at both ends of the path (bottom plates SHIELD), so lvs sees a cut or a short anywhere along it | `-path` or `-length`, `-layer m2\|m3`, `-width`, `-space`, `-swidth`, `-planes 0\|1`, `-tie`; route fixture `-load` (square MiM unit, 2.5 µm); crosstalk fixture (metal2 only) `-length`, `-vspace`, `-vwidth`, `-loadw`, `-loadl`, `-loadunits` | `shield_route_m2pl_w0p2_s0p2_300um_b1` (the path's PHI/PHIB), `shield_route_m3_w0p3_s0p3_20um_b0`, `shield_route_m3pl_w0p4_s0p3_800um_b2`, and larger: `shield_route_m2pl_w0p2_s0p2_1800um_b6` (a serpentine), `shield_route_m3pl_w1p0_s0p5_1200um_b3`, `shield_route_m2pl_w1p0_s1p0_146um_b4` (planes 5.66 µm wide, legs at the 0.4 µm wide-metal spacing); each signed off inside its fixture (`…_mim`); `shield_xtalk_m2pl_w0p2_s0p2_100um` (loads 2 × 15.625 × 15.625 µm, 1000.3 fF by the kit's carea and cperi) | drc, lvs and pex clean on the six route fixtures, extracted with the wires' resistance; wiring 16.6 fF (20 µm) to 1433 fF (1800 µm) (`signoff run -j 2 signoff/primitives.toml --only drc,lvs,pex`). `shield_crosstalk` worst 20.3 µV ≤ 200 at ff, 0 °C, 1.98 V (`signoff run signoff/primitives.toml`, extracted with the wires' resistance, 18 points, 16.2 to 20.3 µV); 3.1 µV at the load with the shield tied at x = 0 only, 0.73 µV tied at both ends (`ngspice -b tests/cases/shield_rc_ladder.sp`; signoff's netlist is the more pessimistic: the design review table, finding I5-1); the fault's copy reads 6832 to 10552 µV |
 
+The transconductor's sizes (`cells/gm.tcl`: its bias and divider mirrors, CMFB pairs and long
+single-finger gates) are listed and signed off with the library as well.
+
 Rule values are read from the kit's Magic technology file by rule name (`lib/rules.tcl`);
 those Magic checks only through CIF layers are named there with their rule ids.
 
