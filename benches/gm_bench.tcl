@@ -1,10 +1,6 @@
-# Runs a transconductor bench deck at one of the path's corners and prints its figures
+# Runs a transconductor bench deck at one of the path's corners
 #
 #   tclsh benches/gm_bench.tcl DECK CORNER OUTDIR ?INCLUDE ...?
-#
-# The deck is a netlisted xschem bench; the corner's models, temperature and vdd, and the
-# given includes (the frame's controls and input), are put after its title line. Prints every
-# 'name = number' line of the run and cpu_s, the run's CPU seconds.
 
 package require Tcl 8.6
 
@@ -17,6 +13,8 @@ namespace eval gm_bench {
     variable timeout_s 1800
 }
 
+# The corner's models, temperature and vdd, and the includes (the frame's controls and
+# input), go after the deck's title line.
 proc gm_bench::deck_text {deck corner includes} {
     variable corners
     if {![dict exists $corners $corner]} { error "gm_bench: unknown corner \"$corner\"" }

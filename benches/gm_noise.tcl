@@ -1,20 +1,13 @@
 # Noise of the current into the virtual grounds, each device weighted by the sign it sees
 #
-#   tclsh benches/gm_noise.tcl -gm SIEMENS ?-raw FILE? ?-cap FARAD? ?-f_white HZ?
-#
-# The raw file is the bench's ascii noise plot with every device's density apart (default
-# $SIGNOFF_DIR/gm_noise.raw). Noise made between the input chopper and the un-chopper is
-# weighted by CHOP times PHI, noise made after the un-chopper by PHI alone, each window's
-# transform averaged over the record's 16 windows from 10 Hz (the hand analysis' procs).
-# Prints noise_db (against the record's signal at this Gm), the white-only figure at f_white,
-# and noise_v2, the mean window variance that the window error adds.
+#   tclsh benches/gm_noise.tcl -gm SIEMENS ?-raw FILE? ?-cap FARAD? ?-f_white HZ? ?-f_stop HZ?
 
 package require Tcl 8.6
 source [file join [file dirname [file dirname [file normalize [info script]]]] design gm_sizing.tcl]
 
 namespace eval gm_noise {
-    # devices whose noise the un-chopper does not see: the copy choppers, their dump
-    # switches and the un-choppers themselves
+    # Devices between the input chopper and the un-chopper are weighted by CHOP x PHI, those
+    # below by PHI alone: the copy choppers, their dump switches and the un-choppers.
     variable after_unchopper {^x(cha|chb)\. ^xgm\.xunchop_}
 }
 

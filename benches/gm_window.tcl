@@ -1,13 +1,6 @@
 # Window error of an integ bench run: one gain fitted, N/(N - 1), noise added
 #
-#   tclsh benches/gm_window.tcl ?-wave FILE? ?-timing DIR? ?-gm SIEMENS? ?-cap FARAD?
-#                               ?-noise_v2 V2? ?-vcm V?
-#
-# The wave file is the run's wrdata of v(oap) v(oan) v(obp) v(obn) v(iap) v(ian) v(ibp)
-# v(ibn) (default $SIGNOFF_DIR/gm_window.txt); the timing folder is frame_timing's output
-# (default build/timing). -noise_v2 is the mean window variance of the noise that passes
-# through the chopper. Prints error_db and the diagnosis figures; exits non-zero on a
-# missing, short or garbled input.
+#   tclsh benches/gm_window.tcl ?-wave FILE? ?-timing DIR? ?-gm S? ?-cap F? ?-noise_v2 V2? ?-vcm V?
 
 package require Tcl 8.6
 
@@ -71,7 +64,8 @@ proc gm_window::windows {timing} {
     return $out
 }
 
-# the wave: a list of {t oap oan obp obn iap ian ibp ibn}, time rising
+# the wave: the run's wrdata of the integrators' outputs and virtual grounds (by default
+# $SIGNOFF_DIR/gm_window.txt), a list of {t oap oan obp obn iap ian ibp ibn}, time rising
 proc gm_window::wave {path} {
     set out {}
     set previous -Inf
