@@ -55,7 +55,8 @@ integrator still to come.
 - `tb_gm_ac`: CHOP and PHI held, both copies into virtual grounds held at VCM by 0 V sources.
   Prints `gm_a_us`, `gm_b_us`, `ab_gain_pct`, `delay_ns` (−phase/2πf at 121 kHz),
   `delay_1k_ns`, `delay_200k_ns` and `current_ua` (VDD and IBIAS, without the OTAs' bias
-  currents).
+  currents). This bench and the noise bench solve an operating point, because ngspice cannot
+  start `.ac` or `.noise` from a transient; only the frame starts from 0 V.
 - `tb_gm_window`: the integ record of `design/frame_timing.tcl` (`build/timing/integ`, whole
   frame, 16 windows, full scale) from VDD ramped up from 0 V with every capacitor discharged.
   The post script `benches/gm_window.tcl` fits the gain alone, scales the residual by 16/15
