@@ -38,7 +38,7 @@ cell: deps
 
 # Benches netlisted from their xschem schematics (the symbols bring the cells' netlists)
 benches: deps cells $(BENCH_SPICE)
-build/benches/%.spice: xschem/%.sch xschem/xschemrc $(wildcard views/xschem/*.sym)
+build/benches/%.spice: xschem/%.sch xschem/xschemrc $(wildcard views/xschem/*.sym) $(wildcard xschem/*.sym) $(filter-out xschem/tb_%,$(wildcard xschem/*.sch))
 	@mkdir -p build/benches $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o build/benches -N $*.spice $< > build/benches/$*.xschem.log 2>&1 || { cat build/benches/$*.xschem.log; exit 1; }
@@ -58,9 +58,11 @@ $(GMID_TABLES) &: design/gmid_tables.tcl signoff/cspath.limits.toml
 	tclsh design/gmid_tables.tcl
 
 # Hand sizing of the path's blocks, one script a line (each writes its design/sizes/ file),
-# then the path's budgets from the sizes files. The OTA reads the transconductor's swing.
+# then the path's budgets from the sizes files. The OTA reads the transconductor's swing, and
+# the transconductor's schematics are drawn from its sizes.
 sizing: gmid
 	tclsh design/gm_sizing.tcl
+	tclsh design/gm_schematic.tcl
 	tclsh design/ota_sizing.tcl
 	tclsh design/path_budget.tcl
 

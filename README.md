@@ -63,12 +63,14 @@ default). The locked specification (`signoff/*.limits.toml`) is a copy that is n
 | `bpk::shield_xtalk` | the path's cross-section with a victim wire outside each shield, each ending on its own 1 pF MiM load | `-length`, `-vspace`, `-vwidth`, `-loadw`, `-loadl`, `-loadunits` |
 
 The listed sizes are in `cells/*.tcl`, three or more a generator: the size that the path uses,
-smaller ones and larger ones. Rings and routes are signed off inside their fixtures. Each size
+smaller ones and larger ones. Rings and routes are signed off inside their fixtures. The transconductor's own sizes (`cells/gm.tcl`: its bias and divider mirrors, CMFB pairs and long single-finger gates) are listed and signed off with the library as well. Each size
 that the path uses has a role there:
 
 | role | cell |
 |---|---|
-| chopper switch | `tgate_n1p5_p3p0_l0p15` |
+| chopper switch (PHI) | `tgate_n1p5_p3p0_l0p15` |
+| the Gm's input chopper and un-choppers (CHOP) | `tgate_n0p42_p0p84_l0p15` |
+| dump switch | `tgate_n2p0_p4p0_l0p15_nf2` |
 | OTA input pair | `diffpair_cc_n_w1p0_l0p5_nf8` (provisional until the OTA schematic) |
 | bias mirror | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` |
 | integration caps | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` |
