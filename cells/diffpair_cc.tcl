@@ -1,12 +1,15 @@
-# diffpair_cc sizes, the OTA input pair's first
-# The OTA input pair is NMOS, because at VDD 1.62 V a 0.9 V input common mode leaves too
-# little for a PMOS pair and its tail. Its size (W 1 um x 8 fingers, L 0.5 um a device) is
-# provisional until the OTA sizing script fixes it. Then a small NMOS pair at minimum
-# length and a large PMOS pair (ABBAABBA over BAABBAAB).
+# diffpair_cc sizes, the OTA's first
+# The OTA's input pair and its two CMFB pairs are one NMOS size, 8 fingers of 1/1 um a device.
+# Its second stage is a PMOS pair with separate gates and the common source on VDD.
+bpk::cells::add diffpair_cc_n_w1p0_l1p0_nf8   bpk::diffpair_cc -type n -w 1.0 -l 1.0  -nf 8
+bpk::cells::add diffpair_cc_p_w1p0_l0p5_nf48  bpk::diffpair_cc -type p -w 1.0 -l 0.5  -nf 48
+dict set bpk::cells::role ota_input diffpair_cc_n_w1p0_l1p0_nf8
+
+# A small NMOS pair at the first input pair's length, one at minimum length, and a PMOS
+# pair (ABBAABBA over BAABBAAB).
 bpk::cells::add diffpair_cc_n_w1p0_l0p5_nf8   bpk::diffpair_cc -type n -w 1.0 -l 0.5  -nf 8
 bpk::cells::add diffpair_cc_n_w0p5_l0p15_nf8  bpk::diffpair_cc -type n -w 0.5 -l 0.15 -nf 8
 bpk::cells::add diffpair_cc_p_w2p0_l1p0_nf16  bpk::diffpair_cc -type p -w 2.0 -l 1.0  -nf 16
-dict set bpk::cells::role ota_input diffpair_cc_n_w1p0_l0p5_nf8
 
 # Long fingers, which take a tap between the rows: 16 um pairs of both types, then 24 um
 # at 16 fingers and a 20 um PMOS pair at 32.

@@ -1,21 +1,20 @@
 v {xschem version=3.4.5 file_version=1.2
 * Bench diffpair: input offset of the OTA's input pair (NMOS, common-centroid). GB sits at
 * the path's common mode VCM = 0.9 V; both drains are held at VDD - 0.7 V (where a PMOS
-* load's diode would hold them) through ammeters; the tail is an ideal 20 uA sink. A servo
+* load's diode would hold them) through ammeters; the tail is an ideal 4 uA sink, the OTA's. A servo
 * of two current-controlled sources drives GA = VCM + 1e8 Ohm * (I(DB) - I(DA)), a loop
 * gain of about 1e4, so at the operating point the drain currents are equal and
 * vos_mv = V(GA) - V(GB) is the input that nulls them (a mismatch sample's offset, with the
 * sign of the voltage to apply at GA). Row diffpair_offset (stretch): 40 Monte Carlo samples,
-* mean +- 3 sigma (the primitive library's locked specification). Tail current and drain voltage are provisional,
-* as is the pair's size, until the OTA sizing script fixes them.
+* mean +- 3 sigma (the primitive library's locked specification).
 }
 G {}
 K {}
 V {}
 S {}
 E {}
-T {diffpair_offset: OTA input pair, 20 uA tail, servo nulls I(DA) - I(DB)} -120 -160 0 0 0.3 0.3 {}
-C {diffpair_cc_n_w1p0_l0p5_nf8.sym} 0 0 0 0 {name=xdut}
+T {diffpair_offset: OTA input pair, 4 uA tail, servo nulls I(DA) - I(DB)} -120 -160 0 0 0.3 0.3 {}
+C {diffpair_cc_n_w1p0_l1p0_nf8.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -100 0 0 0 {name=l_da sig_type=std_logic lab=DA}
 C {lab_pin.sym} -100 20 0 0 {name=l_db sig_type=std_logic lab=DB}
 C {lab_pin.sym} -100 40 0 0 {name=l_ga sig_type=std_logic lab=GA}
@@ -37,7 +36,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l_ma2 sig_type=std_logic lab=DA}
 C {ammeter.sym} 600 0 0 0 {name=Vmb savecurrent=false}
 C {lab_pin.sym} 600 -30 0 0 {name=l_mb1 sig_type=std_logic lab=VDH}
 C {lab_pin.sym} 600 30 0 0 {name=l_mb2 sig_type=std_logic lab=DB}
-C {isource.sym} 700 0 0 0 {name=Itail value=20u}
+C {isource.sym} 700 0 0 0 {name=Itail value=4u}
 C {lab_pin.sym} 700 -30 0 0 {name=l_t1 sig_type=std_logic lab=S}
 C {gnd.sym} 700 30 0 0 {name=l_t2 lab=0}
 C {ccvs.sym} 800 0 0 0 {name=Hb vnam=Vmb value=1e8}
