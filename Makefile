@@ -5,6 +5,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEMRC := $(CURDIR)/xschem/xschemrc
 BENCH_SCH := $(wildcard xschem/tb_*.sch)
 BENCH_SPICE := $(patsubst xschem/%.sch,build/benches/%.spice,$(BENCH_SCH))
+BLOCK_SCH := $(filter-out $(BENCH_SCH),$(wildcard xschem/*.sch))
+BLOCK_SPICE := $(patsubst xschem/%.sch,build/schematic/%.spice,$(BLOCK_SCH))
 CONFIGS := primitives cspath regfile
 JOBS ?= $(shell nproc)
 
@@ -36,9 +38,17 @@ cell: deps
 	@log=$$(mktemp); $(MAGIC) lib/make_cell.tcl < /dev/null > $$log 2>&1; rc=$$?; \
 	  grep -E '^(wrote|make cell:)' $$log || tail -20 $$log; rm -f $$log; exit $$rc
 
-# Benches netlisted from their xschem schematics (the symbols bring the cells' netlists)
-benches: deps cells $(BENCH_SPICE)
-build/benches/%.spice: xschem/%.sch xschem/xschemrc $(wildcard views/xschem/*.sym)
+# Benches netlisted from their xschem schematics (the symbols bring the cells' netlists), and
+# each block's schematic as its own subcircuit, which signoff judges until the layout exists
+benches: deps cells $(BLOCK_SPICE) $(BENCH_SPICE)
+build/schematic/%.spice: xschem/%.sch xschem/xschemrc $(wildcard views/xschem/*.sym)
+	@mkdir -p build/schematic $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/schematic -N $*.spice $< > build/schematic/$*.xschem.log 2>&1 || { cat build/schematic/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* for $<"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$<: a symbol is missing (make update-views?)"; rm -f $@; exit 1; }
+
+build/benches/%.spice: xschem/%.sch xschem/xschemrc $(wildcard views/xschem/*.sym) $(wildcard xschem/*.sym) $(BLOCK_SCH)
 	@mkdir -p build/benches $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o build/benches -N $*.spice $< > build/benches/$*.xschem.log 2>&1 || { cat build/benches/$*.xschem.log; exit 1; }
