@@ -54,9 +54,9 @@ cross-checks only), and `signoff`.
 |---|---|---|---|---|
 | `bpk::tgate` | NMOS and PMOS in parallel between A and B; EN/ENB gate tracks; p-tap VSS and n-tap VDD rails, and a tap column at each end of a row whose fingers the rail cannot reach | `-wn -wp` (total, um), `-l`, `-nf` | `tgate_n0p42_p0p84_l0p15`, `tgate_n1p0_p2p0_l0p15`, `tgate_n1p5_p3p0_l0p15` (the chopper's), `tgate_n2p0_p4p0_l0p15_nf2`, `tgate_n0p42_p20p0_l5p0`, `tgate_n20p0_p0p42_l0p15`, `tgate_n30p0_p30p0_l0p15`, `tgate_n160p0_p320p0_l0p15_nf16` | `tgate_ron`, the worst over inputs 0.8 to 1.0 V: 130.4 kΩ ≤ 200 at 0.865 V at ss, 0 °C, 1.62 V; 1.52 to 130.4 kΩ over the 18 points (`signoff run -j 2 signoff/primitives.toml`, extracted, 18 points); the former 1/2 µm chopper reads 206.2 kΩ at 0.855 V (doc/library.md) |
 | `bpk::guardring` | closed p-tap ring, n-tap ring in n-well, or n-tap ring over deep n-well, li and metal1 strapped | `-type ptap\|ntap`, `-dnw 0\|1`, `-w -h` (inner box), `-width` | `guardring_{ptap,ntap,ntapdnw}_*`, three sizes each | drc and pex clean (`signoff run signoff/primitives.toml`); lvs open on a tool limit (see `signoff/pending`) |
-| `bpk::diffpair_cc` | two matched devices A and B in two rows, row 1 the same both ways (ABBA…), row 2 with A and B exchanged; dummies at every row end; a half turn maps the cell onto itself with A and B exchanged, so both see the same wiring; tap rails above and below, and a third between the rows where the fingers are longer than the rails can reach | `-type n\|p`, `-w` (a finger, at most 27.58 µm for NMOS and 27.535 µm for PMOS), `-l`, `-nf` (a device, a multiple of 8), `-dummies`, `-pattern` | `diffpair_cc_n_w1p0_l0p5_nf8` (the OTA input pair, provisional until the OTA sizing), `diffpair_cc_n_w0p5_l0p15_nf8`, `diffpair_cc_p_w2p0_l1p0_nf16`, `diffpair_cc_n_w16p0_l0p15_nf8`, `diffpair_cc_p_w16p0_l0p15_nf8`, `diffpair_cc_n_w24p0_l0p15_nf16`, `diffpair_cc_p_w20p0_l0p5_nf32` | `diffpair_offset` (stretch): mean ± 3σ of 40 samples −9.43 to +10.70 mV at tt; DA and DB extracted wiring equal (`signoff run signoff/primitives.toml`) |
-| `bpk::mirror_id` | a reference and k outputs interdigitated in one row, symmetric about its centre, dummies at both ends, one gate bar; a tap rail below the drain tracks, and where its reach falls short of the row a second rail above and a tap column at each end | `-type n\|p`, `-w`, `-l`, `-ratio {r0 … rk}`, `-unit` (fingers a ratio step, even), `-dummies` | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` (the path's bias mirror), `mirror_id_n_w1p0_l2p0_r1x1x1_u4`, `mirror_id_n_w0p5_l0p5_r1x4_u2`, `mirror_id_p_w2p0_l1p0_r4x1x1x1_u2`, `mirror_id_n_w16p0_l0p15_r1x1_u2`, `mirror_id_p_w16p0_l0p15_r1x1_u2`, `mirror_id_n_w24p0_l0p15_r1x1x1x1x1x1x1x1x1_u2`, `mirror_id_p_w20p0_l0p5_r4x4_u8` | `mirror_ratio_error`, outputs at 0.9 V: worst 0.082 % ≤ 1 at ff, 0 °C; 0.008 to 0.082 % over the 18 points; `mirror_ratio_mismatch` (stretch): output 1 mean 0.086 %, 3σ 2.20 % over 40 samples at tt, over its 1 % (Pelgrom σ 0.66 %) (`signoff run -j 2 signoff/primitives.toml`, extracted; doc/library.md) |
-| `bpk::capmim_array` | equal `cap_mim_m3_1` units, groups in a common-centroid pattern, a ring of dummy units, bottom plates out on the west edge, top plates on the east | `-w -l` (unit, 2 to 20 µm), `-rows -cols`, `-groups {n …}`, `-dummies 0–2`, `-tie` | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` (the path's four 1 pF groups), `capmim_array_2x2_g2_2_w6p0_l4p0`, `capmim_array_5x5_g1_4_8_12_w8p0_l8p0` | `cap_ratio_error` worst 0.104 % ≤ 0.5 at ff, 0 °C, 1.62 V; 0.081 to 0.104 % (`signoff run signoff/primitives.toml`, extracted, 18 points); about 1040 fF a group at tt |
+| `bpk::diffpair_cc` | two matched devices A and B in two rows, row 1 the same both ways (ABBA…), row 2 with A and B exchanged; dummies at every row end; a half turn maps the cell onto itself with A and B exchanged, so both see the same wiring; tap rails above and below, and a third between the rows where the fingers are longer than the rails can reach | `-type n\|p`, `-w` (a finger, at most 27.58 µm for NMOS and 27.535 µm for PMOS), `-l`, `-nf` (a device, a multiple of 8), `-dummies`, `-pattern` | `diffpair_cc_n_w1p0_l1p0_nf8` (the OTA's input and CMFB pairs), `diffpair_cc_p_w1p0_l0p5_nf48` (the OTA's drivers), `diffpair_cc_n_w1p0_l0p5_nf8`, `diffpair_cc_n_w0p5_l0p15_nf8`, `diffpair_cc_p_w2p0_l1p0_nf16`, `diffpair_cc_n_w16p0_l0p15_nf8`, `diffpair_cc_p_w16p0_l0p15_nf8`, `diffpair_cc_n_w24p0_l0p15_nf16`, `diffpair_cc_p_w20p0_l0p5_nf32` | `diffpair_offset` (stretch) on the OTA's input pair, 4 µA tail: mean ± 3σ of 40 samples −6.10 to +6.70 mV at tt (Pelgrom 2.26 mV σ); DA and DB extracted wiring equal (`signoff run signoff/primitives.toml`) |
+| `bpk::mirror_id` | a reference and k outputs interdigitated in one row, symmetric about its centre, dummies at both ends, one gate bar; a tap rail below the drain tracks, and where its reach falls short of the row a second rail above and a tap column at each end | `-type n\|p`, `-w`, `-l`, `-ratio {r0 … rk}`, `-unit` (fingers a ratio step, even), `-dummies` | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` (the path's bias mirror), `mirror_id_n_w1p0_l2p0_r1x1x1_u4`, `mirror_id_n_w0p5_l0p5_r1x4_u2`, `mirror_id_p_w2p0_l1p0_r4x1x1x1_u2`, `mirror_id_n_w16p0_l0p15_r1x1_u2`, `mirror_id_p_w16p0_l0p15_r1x1_u2`, `mirror_id_n_w24p0_l0p15_r1x1x1x1x1x1x1x1x1_u2`, `mirror_id_p_w20p0_l0p5_r4x4_u8`, and the OTA's `mirror_id_n_w1p0_l1p0_r11x11_u4`, `mirror_id_n_w1p0_l1p0_r1x4x1x1x1_u2`, `mirror_id_p_w1p0_l2p0_r1x2x2_u2`, `mirror_id_p_w1p0_l2p0_r5x3_u2`, `mirror_id_n_w1p0_l0p5_r1x1_u2` | `mirror_ratio_error`, outputs at 0.9 V: worst 0.082 % ≤ 1 at ff, 0 °C; 0.008 to 0.082 % over the 18 points; `mirror_ratio_mismatch` (stretch): output 1 mean 0.086 %, 3σ 2.20 % over 40 samples at tt, over its 1 % (Pelgrom σ 0.66 %) (`signoff run -j 2 signoff/primitives.toml`, extracted; doc/library.md) |
+| `bpk::capmim_array` | equal `cap_mim_m3_1` units, groups in a common-centroid pattern, a ring of dummy units, bottom plates out on the west edge, top plates on the east | `-w -l` (unit, 2 to 20 µm), `-rows -cols`, `-groups {n …}`, `-dummies 0–2`, `-tie` | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` (the path's four 1 pF groups), `capmim_array_2x2_g2_2_w11p9_l11p9` (the OTA's Miller caps), `capmim_array_2x2_g2_2_w6p0_l4p0`, `capmim_array_5x5_g1_4_8_12_w8p0_l8p0` | `cap_ratio_error` worst 0.104 % ≤ 0.5 at ff, 0 °C, 1.62 V; 0.081 to 0.104 % (`signoff run signoff/primitives.toml`, extracted, 18 points); about 1040 fF a group at tt |
 | `bpk::shield_route` (and the fixture `bpk::shield_xtalk`) | a P/N pair with grounded shield wires on both sides on one layer, optional shield planes above and below tied by via stacks, bends, ports at both ends; the fixture adds a victim wire outside each shield, each ending on its own MiM load (top plate the victim, bottom plate SHIELD) | `-path` or `-length`, `-layer m2\|m3`, `-width`, `-space`, `-swidth`, `-planes 0\|1`, `-tie`; fixture (metal2 only) `-length`, `-vspace`, `-vwidth`, `-loadw`, `-loadl`, `-loadunits` | `shield_route_m2pl_w0p2_s0p2_300um_b1` (the path's PHI/PHIB), `shield_route_m3_w0p3_s0p3_20um_b0`, `shield_route_m3pl_w0p4_s0p3_800um_b2`, `shield_xtalk_m2pl_w0p2_s0p2_100um` (loads 2 × 15.625 × 15.625 µm, 1000.3 fF by the kit's carea and cperi) | `shield_crosstalk` worst 20.3 µV ≤ 200 at ff, 0 °C, 1.98 V (`signoff run signoff/primitives.toml`, extracted with the wires' resistance, 18 points, 16.2 to 20.3 µV); 3.1 µV at the load with the shield tied at x = 0 only, 0.73 µV tied at both ends (`ngspice -b tests/cases/shield_rc_ladder.sp`; signoff's netlist is the more pessimistic: the design review table, finding I5-1); the fault's copy reads 6832 to 10552 µV |
 
 Rule values are read from the kit's Magic technology file by rule name (`lib/rules.tcl`);

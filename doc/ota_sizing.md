@@ -5,7 +5,8 @@ compensation. The OTA is sized by `design/ota_sizing.tcl` from gm/Id tables that
 `design/gmid_tables.tcl` measures on the kit's own models, and every device and switch is a
 cell of the primitive library. The script writes `design/sizes/ota.tcl`, which names each
 device's generator, parameters and connections, so the schematic and the layout read the
-same sizes. `make sizing` runs it and `make gmid` rebuilds the tables.
+same sizes. `make sizing` runs it and `make gmid` rebuilds the tables. The schematic drawn from these sizes, its benches and its figures at three corners are in the
+note *The integrator's OTA: schematic and benches*.
 
 ## Topology
 
