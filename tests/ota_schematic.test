@@ -171,4 +171,27 @@ test ota-startup-gate {a start-up copy that lands off VCM leaves the rows withou
     list [regexp -line {^startup_failed} $out] [error_of {ota_compare::printed $out gain_db}]
 } -result {1 {ota_compare: ngspice printed no gain_db}}
 
+# From the latched state of the design review's start-up case, on the schematic's netlist:
+# supply up, every node at 0 V but the first-stage outputs at VDD, reset closed.
+proc latched_run {name netlist} {
+    set c [dict get $::corner_of tt]
+    set vdd [dict get $c vdd]
+    set deck [list "* schematic OTA from the latched state, tt" [gmid_tables::models $c] ".temp [dict get $c temp]" \
+        $netlist "XO INP INN OUTP OUTN VCM NB VDD 0 VDD 0 ota" "VDD VDD 0 $vdd" "VCM VCM 0 0.9" "IB VDD NB 1u" \
+        "CIP INP 0 100f" "CIN INN 0 100f" "CLP OUTP 0 1p" "CLN OUTN 0 1p" \
+        ".ic v(OUTP)=0 v(OUTN)=0 v(INP)=0 v(INN)=0 v(xo.xp)=$vdd v(xo.xn)=$vdd v(xo.su)=0 v(xo.cmo)=$vdd v(xo.cmv)=$vdd v(xo.tail)=0" \
+        .control "set num_threads=1" "tran 10n 20u uic" "meas tran out_cm find v(OUTP) at=20u" .endc .end]
+    return [ota_compare::printed [run_deck $name [join $deck \n]\n] out_cm]
+}
+
+test ota-startup-latched-tt {from the latched state the schematic's OTA reaches VCM, and a copy without its start-up device stays latched} -body {
+    set netlist [slurp $schematic]
+    set started [latched_run latched_tt $netlist]
+    # deliberate test bug, applied to a copy of the netlist only: the start-up gates tied to VSS
+    if {![regsub -line {^(xstartup XP XN) SU } $netlist {\1 VSS } broken]} { error "no start-up device in the schematic" }
+    set stuck [latched_run latched_removed_tt $broken]
+    puts [format "schematic tt: from the latched state %.4f V after 20 us, without the start-up device %.4f V" $started $stuck]
+    list [expr {abs($started - 0.9) < 0.01}] [expr {$stuck < 0.1}]
+} -result {1 1}
+
 cleanupTests

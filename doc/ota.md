@@ -67,8 +67,9 @@ drains sit lower than the tables' VDS.
 
 The start-up copy also starts with the start-up pull-downs' gates tied to VSS: from a ramp,
 the CMFB holds the loads off while the outputs are low, so the first-stage outputs never
-reach the latched state of the design review's case. The start-up device is shown to act
-from that state by the sizing tests' flat runs.
+reach the latched state of the design review's case. From that state (first-stage outputs
+at VDD, everything else at 0 V, reset closed) the schematic reaches 0.9003 V within 20 µs at
+tt, and a copy with the start-up gates tied to VSS stays at 0 V (`tests/ota_schematic.test`).
 
 ## Fault
 
