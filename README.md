@@ -144,7 +144,7 @@ seeds, full scale and alias figures); `tests/frame_timing.test` fails when eithe
 
 ## Layout of the repository
 
-`lib/` generators, `cells/` the listed sizes, `design/` hand analysis, `xschem/` benches,
+`lib/` generators, `cells/` the listed sizes, `design/` hand analysis, `xschem/` block schematics (the OTA, netlisted into `build/schematic`) and benches,
 `views/` generated symbols and netlists (committed), `signoff/` configurations, the locked
 limits and the pending list, `tests/` tcltest suites with `cases/` (inputs written here),
 `fixtures/` (from elsewhere) and `faults/` (deliberate test bugs), `doc/`, `build/` (all
