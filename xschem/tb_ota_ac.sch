@@ -1,12 +1,11 @@
 v {xschem version=3.4.5 file_version=1.2
 * OTA open loop, 1 pF from each output to ground, the operating point held by a DC loop
 * of 1 GH from each output to the opposite input and 1 F from each input to its source.
-* Its sources hold their DC values for .op and .ac and ramp with the start-up copy's in the
-* transient, so no capacitor starts charged.
 * xdut is the row's condition; xpath adds the path's wiring (20 fF on every output and
 * virtual ground) and the two chopper switches on each virtual ground, open, as the
-* figures *_path. xstart is the start-up copy: its VDD, VCM and bias ramp from 0 over 2 us
-* with every capacitor discharged (uic, no initial conditions), in reset (RST follows VDD),
+* figures *_path. xstart is the start-up copy: its VDD, VCM and bias ramp from 0 over 2 us,
+* from an operating point in which they are 0 V, so every node of the copy starts at 0 V and
+* every capacitor discharged; the copy is in reset (RST follows VDD),
 * with 1 pF from each output to the opposite input and 100 fF on each virtual ground. Its
 * output common mode 18 us after the ramp must lie within 50 mV of VCM, or the bench prints
 * no gain, so an OTA that does not start fails the rows. Rows ota_dc_gain, ota_phase_margin,
@@ -29,13 +28,13 @@ C {gnd.sym} -100 120 0 0 {name=l7 lab=0}
 C {lab_pin.sym} -100 140 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -100 160 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {gnd.sym} -100 180 0 0 {name=l10 lab=0}
-C {vsource.sym} 300 0 0 0 {name=Vdd value="dc \{vdd\} pwl(0 0 2u \{vdd\})" savecurrent=false}
+C {vsource.sym} 300 0 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} 300 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {gnd.sym} 300 30 0 0 {name=l12 lab=0}
-C {vsource.sym} 400 0 0 0 {name=Vcm value="dc 0.9 pwl(0 0 2u 0.9)" savecurrent=false}
+C {vsource.sym} 400 0 0 0 {name=Vcm value=0.9 savecurrent=false}
 C {lab_pin.sym} 400 -30 0 0 {name=l13 sig_type=std_logic lab=VCM}
 C {gnd.sym} 400 30 0 0 {name=l14 lab=0}
-C {isource.sym} 500 0 0 0 {name=Ib value="dc 1u pwl(0 0 2u 1u)"}
+C {isource.sym} 500 0 0 0 {name=Ib value=1u}
 C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 30 0 0 {name=l16 sig_type=std_logic lab=IB}
 C {ind.sym} 600 0 0 0 {name=Lp value=1G m=1}
@@ -73,10 +72,10 @@ C {gnd.sym} -100 520 0 0 {name=l39 lab=0}
 C {lab_pin.sym} -100 540 0 0 {name=l40 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} -100 560 0 0 {name=l41 sig_type=std_logic lab=VDD2}
 C {gnd.sym} -100 580 0 0 {name=l42 lab=0}
-C {vsource.sym} 300 400 0 0 {name=Vdd2 value="dc \{vdd\} pwl(0 0 2u \{vdd\})" savecurrent=false}
+C {vsource.sym} 300 400 0 0 {name=Vdd2 value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} 300 370 0 0 {name=l43 sig_type=std_logic lab=VDD2}
 C {gnd.sym} 300 430 0 0 {name=l44 lab=0}
-C {isource.sym} 500 400 0 0 {name=Ib2 value="dc 1u pwl(0 0 2u 1u)"}
+C {isource.sym} 500 400 0 0 {name=Ib2 value=1u}
 C {lab_pin.sym} 500 370 0 0 {name=l45 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 500 430 0 0 {name=l46 sig_type=std_logic lab=IB2}
 C {ind.sym} 600 400 0 0 {name=Lp2 value=1G m=1}
@@ -209,7 +208,7 @@ let pm_deg_path = 180 + phase_u2 * 180 / pi
 print gain_db_path gbw_mhz_path pm_deg_path
 
 * start-up copy from 0 V
-tran 10n 20u uic
+tran 10n 20u
 let start_cm = (v(soutp) + v(soutn)) / 2
 let start_vod = v(soutp) - v(soutn)
 meas tran start_cm_v find start_cm at=20u
