@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * OTA open loop, 1 pF from each output to ground, the operating point held by a DC loop
-* of 1 GH from each output to the opposite input and 1 F from each input to its source.
+* of 1 GOhm from each output to the opposite input and 1 F from each input to its source.
 * xdut is the row's condition; xpath adds the path's wiring (20 fF on every output and
 * virtual ground) and the two chopper switches on each virtual ground, open, as the
 * figures *_path. xstart is the start-up copy: its VDD, VCM and bias ramp from 0 over 2 us,
@@ -37,10 +37,10 @@ C {gnd.sym} 400 30 0 0 {name=l14 lab=0}
 C {isource.sym} 500 0 0 0 {name=Ib value=1u}
 C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 30 0 0 {name=l16 sig_type=std_logic lab=IB}
-C {ind.sym} 600 0 0 0 {name=Lp value=1G m=1}
+C {res.sym} 600 0 0 0 {name=Rp value=1G m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l17 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 600 30 0 0 {name=l18 sig_type=std_logic lab=INN}
-C {ind.sym} 700 0 0 0 {name=Ln value=1G m=1}
+C {res.sym} 700 0 0 0 {name=Rn value=1G m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l19 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 700 30 0 0 {name=l20 sig_type=std_logic lab=INP}
 C {capa.sym} 800 0 0 0 {name=Cp value=1 m=1}
@@ -78,10 +78,10 @@ C {gnd.sym} 300 430 0 0 {name=l44 lab=0}
 C {isource.sym} 500 400 0 0 {name=Ib2 value=1u}
 C {lab_pin.sym} 500 370 0 0 {name=l45 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 500 430 0 0 {name=l46 sig_type=std_logic lab=IB2}
-C {ind.sym} 600 400 0 0 {name=Lp2 value=1G m=1}
+C {res.sym} 600 400 0 0 {name=Rp2 value=1G m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l47 sig_type=std_logic lab=OUTP2}
 C {lab_pin.sym} 600 430 0 0 {name=l48 sig_type=std_logic lab=INN2}
-C {ind.sym} 700 400 0 0 {name=Ln2 value=1G m=1}
+C {res.sym} 700 400 0 0 {name=Rn2 value=1G m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l49 sig_type=std_logic lab=OUTN2}
 C {lab_pin.sym} 700 430 0 0 {name=l50 sig_type=std_logic lab=INP2}
 C {capa.sym} 800 400 0 0 {name=Cp2 value=1 m=1}

@@ -81,10 +81,10 @@ C {gnd.sym} 300 430 0 0 {name=l48 lab=0}
 C {isource.sym} 500 400 0 0 {name=Iba value=1u}
 C {lab_pin.sym} 500 370 0 0 {name=l49 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 500 430 0 0 {name=l50 sig_type=std_logic lab=AIB}
-C {ind.sym} 600 400 0 0 {name=Lp value=1G m=1}
+C {res.sym} 600 400 0 0 {name=Rp value=1G m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l51 sig_type=std_logic lab=AOUTP}
 C {lab_pin.sym} 600 430 0 0 {name=l52 sig_type=std_logic lab=AINN}
-C {ind.sym} 700 400 0 0 {name=Ln value=1G m=1}
+C {res.sym} 700 400 0 0 {name=Rn value=1G m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l53 sig_type=std_logic lab=AOUTN}
 C {lab_pin.sym} 700 430 0 0 {name=l54 sig_type=std_logic lab=AINP}
 C {capa.sym} 800 400 0 0 {name=Cp value=1 m=1}
