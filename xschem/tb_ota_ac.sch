@@ -183,6 +183,8 @@ C {gnd.sym} 900 1230 0 0 {name=l122 lab=0}
 C {code_shown.sym} -120 1600 0 0 {name=control only_toplevel=false value="
 * a guess for the operating point only: the solution is the circuit's own
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9 v(outp2)=0.9 v(outn2)=0.9 v(inp2)=0.9 v(inn2)=0.9
+.nodeset v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmo)=0.8 v(xdut.cmv)=0.9 v(xdut.tail)=0.28 v(xdut.cmt1)=0.33 v(xdut.cmt2)=0.33 v(xdut.su)=0.05
+.nodeset v(xpath.xp)=0.9 v(xpath.xn)=0.9 v(xpath.cmo)=0.8 v(xpath.cmv)=0.9 v(xpath.tail)=0.28 v(xpath.cmt1)=0.33 v(xpath.cmt2)=0.33 v(xpath.su)=0.05
 .control
 set num_threads=1
 
@@ -218,14 +220,14 @@ let startup_cm_error_mv = (start_cm_v - 0.9) * 1e3
 let reset_out_mv = start_vod_v * 1e3
 print startup_cm_error_mv reset_out_mv
 
-* the row figures, only from an OTA that started
-if abs(startup_cm_error_mv) < 50
+* the row figures, only from an OTA that started and an operating point that holds VCM
+if abs(startup_cm_error_mv) < 50 and abs(op1.out_cm_v - 0.9) < 0.01
   let gain_db = ac1.gain_1hz_db
   let gbw_mhz = ac1.fu / 1e6
   let pm_deg = 180 + ac1.phase_u * 180 / pi
   print gain_db gbw_mhz pm_deg
 else
-  echo startup_failed: the start-up copy ends $&startup_cm_error_mv mV from VCM
+  echo no_figures: the start-up copy ends $&startup_cm_error_mv mV from VCM, the open-loop outputs sit at $&op1.out_cm_v V
 end
 .endc
 "}

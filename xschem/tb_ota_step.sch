@@ -106,16 +106,22 @@ C {capa.sym} 1300 400 0 0 {name=Caln value=1p m=1}
 C {lab_pin.sym} 1300 370 0 0 {name=l65 sig_type=std_logic lab=AOUTN}
 C {gnd.sym} 1300 430 0 0 {name=l66 lab=0}
 C {code_shown.sym} -120 800 0 0 {name=control only_toplevel=false value="
-* the virtual-ground step is a few microvolts, so the tolerances sit far below it
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15 chgtol=1e-18
 * a guess for the operating point only: the solution is the circuit's own
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9 v(aoutp)=0.9 v(aoutn)=0.9 v(ainp)=0.9 v(ainn)=0.9
+.nodeset v(xac.xp)=0.9 v(xac.xn)=0.9 v(xac.cmo)=0.8 v(xac.cmv)=0.9 v(xac.tail)=0.28 v(xac.cmt1)=0.33 v(xac.cmt2)=0.33 v(xac.su)=0.05
+.nodeset v(xdut.xp)=0.9 v(xdut.xn)=0.9 v(xdut.cmo)=0.8 v(xdut.cmv)=0.9 v(xdut.tail)=0.28 v(xdut.cmt1)=0.33 v(xdut.cmt2)=0.33 v(xdut.su)=0.05
 .control
 set num_threads=1
 op
+let ac_cm_v = (v(aoutp) + v(aoutn)) / 2
+print ac_cm_v
 ac lin 1 1 1
 let gain_db_ac = db(v(aoutp) - v(aoutn))
 print gain_db_ac
+
+* the virtual-ground step is a few microvolts, so the transient's tolerances sit far below it;
+* the open-loop copy's operating point is solved at the default ones, which it reaches
+option reltol=1e-6 vntol=1e-10 abstol=1e-15 chgtol=1e-18
 tran 5n 7u
 let vod = v(outp) - v(outn)
 let vvg = v(inp) - v(inn)
@@ -126,7 +132,13 @@ meas tran vvg_after find vvg at=7u
 let step_out_mv = (vod_after - vod_before) * 1e3
 let step_vg_uv = (vvg_after - vvg_before) * 1e6
 let gain_db_step = 20 * log10(abs(step_out_mv / step_vg_uv * 1e3))
-let gain_delta_db = ac1.gain_db_ac - gain_db_step
-print step_out_mv step_vg_uv gain_db_step gain_delta_db
+print step_out_mv step_vg_uv gain_db_step
+* the crosscheck only from an open-loop copy whose operating point holds VCM
+if abs(op1.ac_cm_v - 0.9) < 0.01
+  let gain_delta_db = ac1.gain_db_ac - gain_db_step
+  print gain_delta_db
+else
+  echo no_figures: the open-loop copy's outputs sit at $&op1.ac_cm_v V
+end
 .endc
 "}
