@@ -168,7 +168,7 @@ test ota-startup-gate {a start-up copy that lands off VCM leaves the rows withou
         if {![regsub -line {^(Vcms SVCM 0) pwl\(0 0 2u 0.9\)$} $deck {\1 pwl(0 0 2u 0.7)} deck]} { error "no start-up VCM in the deck" }
         return $deck
     }]]
-    list [regexp -line {^startup_failed} $out] [error_of {ota_compare::printed $out gain_db}]
+    list [regexp -line {^no_figures: the start-up copy} $out] [error_of {ota_compare::printed $out gain_db}]
 } -result {1 {ota_compare: ngspice printed no gain_db}}
 
 # From the latched state of the design review's start-up case, on the schematic's netlist:
