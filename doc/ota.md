@@ -29,18 +29,24 @@ cell or nets differ from the sizes file.
 Both benches are xschem schematics in `xschem/` whose `.control` blocks print `name = value`.
 
 `ota_ac` runs the OTA open loop with 1 pF from each output to ground. The operating point is
-held by 1 GH from each output to the opposite input and 1 F from each input to its source. A
+held by 1 GΩ from each output to the opposite input and 1 F from each input to its source.
+A guess of the operating point (`.nodeset`, inner nodes included) lets Newton reach it
+directly, and the bench prints no figures when the outputs miss VCM by more than 10 mV,
+because a failed operating point would otherwise give a plausible but wrong gain. A
 second copy carries the path's wiring (20 fF on every output and virtual ground) and the
 chopper's open switches, and prints the same figures with the suffix `_path`. A third copy
-starts from 0 V: VDD, VCM and the bias ramp over 2 µs with every capacitor discharged and
-the OTA in reset. The bench prints the row figures (`gain_db`, `gbw_mhz`, `pm_deg`) only when
+starts from 0 V: its VDD, VCM and bias are 0 V at the operating point and ramp over 2 µs, so
+every node starts at 0 V with every capacitor discharged, and the OTA is in reset. The bench prints the row figures (`gain_db`, `gbw_mhz`, `pm_deg`) only when
 that copy ends within 50 mV of VCM, so an OTA that does not start fails its rows.
 
 `ota_step` closes the OTA in a capacitive unity-gain loop (1 pF in and 1 pF across on each
 side), releases reset and steps the output by 20 mV differential. The gain is the output step
 over the virtual-ground step, 3 µs after the step. It is compared with the gain of an
-open-loop copy at 1 Hz. The virtual-ground step is about 3 µV, so the deck sets
-reltol 1e-6 and vntol 1e-10.
+open-loop copy at 1 Hz. The virtual-ground step is about 3 µV, so the transient runs at
+reltol 1e-6 and vntol 1e-10 (the operating point at the default tolerances).
+
+Each bench takes about 3 to 4 s of CPU a corner on this machine (`signoff sim`, user time,
+ngspice and signoff together).
 
 ## Figures on the schematic
 
@@ -50,16 +56,22 @@ MiM low).
 
 | figure | unit | tt | ss | ff | hand, tt |
 |---|---|---:|---:|---:|---:|
-| DC gain | dB | 75.89 | 74.71 | 76.43 | 77.03 |
+| DC gain | dB | 75.89 | 74.71 | 76.44 | 77.03 |
 | unity-gain frequency, 1 pF a side | MHz | 9.83 | 7.97 | 11.70 | 10.30 |
-| phase margin, 1 pF a side | deg | 68.8 | 70.0 | 67.3 | 67.0 |
-| unity-gain frequency with the path's loads | MHz | 9.82 | 7.96 | 11.68 | |
+| phase margin, 1 pF a side | deg | 68.8 | 70.0 | 67.4 | 67.0 |
+| unity-gain frequency with the path's loads | MHz | 9.82 | 7.96 | 11.69 | |
 | phase margin with the path's loads | deg | 68.6 | 69.8 | 67.1 | |
 | supply current, IBIAS included | µA | 53.07 | 53.07 | 53.19 | 53.60 |
 | output common mode after start-up, from VCM | mV | +0.32 | +0.72 | +0.16 | |
 | start-up node SU after start-up | mV | 42 | 48 | 39 | |
-| gain from .ac less gain from the step | dB | −0.0009 | +0.0014 | +0.0007 | |
+| gain from .ac less gain from the step | dB | −0.0025 | +0.0020 | +0.0064 | |
 | reset output with 3 mV planted at INP | mV | 3.000 | 2.999 | 3.000 | |
+
+At the full conditions (`make characterise`, tt, ss and ff at 0 and 85 °C and 1.62, 1.80 and
+1.98 V) the least gain is 73.80 dB (ff, 0 °C, 1.62 V), the least phase margin 66.0° (ff,
+85 °C, 1.62 V) and the least unity-gain frequency 7.97 MHz (ss, 85 °C, 1.62 V). The step
+crosscheck stays within 0.03 dB, the current within 52.7 to 53.5 µA and the start-up within
+0.9 mV of VCM.
 
 The unity-gain frequency misses the 10 MHz stretch target at tt and ss, as the hand sizing
 predicted for ss. The gain reads about 1.1 dB below the hand figure because the input pair's
