@@ -45,8 +45,7 @@ over the virtual-ground step, 3 µs after the step. It is compared with the gain
 open-loop copy at 1 Hz. The virtual-ground step is about 3 µV, so the transient runs at
 reltol 1e-6 and vntol 1e-10 (the operating point at the default tolerances).
 
-Each bench takes about 3 to 4 s of CPU a corner on this machine (`signoff sim`, user time,
-ngspice and signoff together).
+ngspice takes 2.3 to 2.8 s of CPU a corner for `ota_ac` and 1.6 to 2.0 s for `ota_step`.
 
 ## Figures on the schematic
 
