@@ -71,7 +71,7 @@ that the path uses has a role there:
 | chopper switch (PHI) | `tgate_n1p5_p3p0_l0p15` |
 | the Gm's input chopper and un-choppers (CHOP) | `tgate_n0p42_p0p84_l0p15` |
 | dump switch | `tgate_n2p0_p4p0_l0p15_nf2` |
-| OTA input pair | `diffpair_cc_n_w1p0_l0p5_nf8` (provisional until the OTA schematic) |
+| OTA input pair | `diffpair_cc_n_w1p0_l1p0_nf8` |
 | bias mirror | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` |
 | integration caps | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` |
 | PHI/PHIB route | `shield_route_m2pl_w0p2_s0p2_300um_b1` |
@@ -100,7 +100,7 @@ All from `signoff run signoff/primitives.toml`, extracted, at the 18 points (tt,
 | `mirror_ratio_error` (outputs at 0.9 V) | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` | 0.082 % | ≤ 1 % | ff, 0 °C | 0.008 % |
 | `cap_ratio_error` | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` | 0.104 % | ≤ 0.5 % | ff, 0 °C, 1.62 V | 0.081 % |
 | `shield_crosstalk` (with the wires' resistance) | `shield_xtalk_m2pl_w0p2_s0p2_100um` | 20.3 µV | ≤ 200 µV | ff, 0 °C, 1.98 V | 16.2 µV |
-| `diffpair_offset` (stretch, mean ± 3σ) | `diffpair_cc_n_w1p0_l0p5_nf8` | −9.43 to +10.70 mV | none | tt | |
+| `diffpair_offset` (stretch, mean ± 3σ, 4 µA tail) | `diffpair_cc_n_w1p0_l1p0_nf8` | −6.10 to +6.70 mV | none | tt | |
 | `mirror_ratio_mismatch` (stretch, mean ± 3σ) | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` | −2.12 to +2.29 %, missed | ≤ 1 % | tt | |
 
 The former 1/2 µm chopper switch reads 206.2 kΩ at 0.855 V at ss, 0 °C, 1.62 V, which is why
@@ -205,7 +205,7 @@ cross-checks only), and `signoff`.
 | `lib/` | the generators (package `bpk`) |
 | `cells/` | the listed sizes and the path's roles |
 | `design/` | frame timing, gm/Id tables and reader, hand sizing, sizes files |
-| `xschem/` | benches (`tb_*.sch`) and the benches' xschemrc |
+| `xschem/` | block schematics (the OTA, the transconductor and its choppers), benches (`tb_*.sch`) and their xschemrc |
 | `benches/` | post scripts of benches |
 | `views/` | generated symbols and netlists (committed) and the xschemrc for users |
 | `signoff/` | configurations, the locked limits and the pending list |
