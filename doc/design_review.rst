@@ -115,8 +115,9 @@ First review of the plan
      - The noiseless transient cannot see noise (about −43 dB from the output branches).
      - false pass
      - The integ bench adds noise from ``.noise`` in two parts (see S2, G2, T3).
-     - the integ bench; ``noise_db`` against the hand figure at tt
-     - not built
+     - ``tests/gm_benches.test`` gm-hand-1.1 (the Gm's chip-weighted ``noise_db`` against the
+       hand figure at tt, −50.46 against −50.61 dB); the integ bench
+     - covered for the Gm, integ bench not built
    * - B5
      - Build steps far over three hours; the library's benches in no step.
      - budget
@@ -145,10 +146,12 @@ Second review: the path, before it is built
      - breaks every path row
      - A start-up device that conducts only while the output common mode is low. Every path
        bench starts from VDD ramped from 0 V with every capacitor discharged.
-     - ``tests/ota_sizing.test`` the ota-startup tests (the sized devices, flat, return to VCM from
-       the latched state at tt, ss and ff) and ota-startup-removed tests (a copy without the
-       device stays latched); the OTA start-up bench; the integ bench's ramp start
-     - sized, schematic bench not built
+     - ``tests/ota_sizing.test`` (the sized devices, flat, return to VCM from the latched
+       state at tt, ss and ff, and a copy without the device stays latched);
+       ``tests/ota_schematic.test`` ota-startup-latched-tt and ota-startup-gate; the start-up
+       copy inside the ``ota_ac`` bench, which withholds the rows' figures unless it lands
+       within 50 mV of VCM from a VDD ramp; the integ bench's ramp start
+     - covered on the OTA schematic, integ bench not built
    * - S2
      - The plan weighted the integrator's output noise by the current weight
        \|Tc·sinc(πfTc)\|², which gives V²·s², so 2 mV rms of noise reads −100 dB.
@@ -180,8 +183,9 @@ Second review: the path, before it is built
        offset and leaves 0.3 to 0.5 V on the caps.
      - breaks a stretch row, eats swing
      - Reset in unity feedback (a switch across each cap).
-     - a schematic copy with 3 mV at one input holds under 5 mV after reset
-     - not built
+     - ``tests/ota_schematic.test`` ota-reset-plant-3mv at tt, ss and ff (3.000, 2.999 and
+       3.000 mV held after reset)
+     - covered on the OTA schematic
    * - E1
      - A flipped-voltage-follower Gm with a 10:1:1 mirror met neither −52 dB of distortion nor
        of noise at all three corners, with 60 ns of delay.
@@ -269,14 +273,15 @@ Third review: the revised measure
      - false pass
      - ``integ_error`` fits the gain alone. The time-shifted figure is printed for diagnosis
        only.
-     - a behavioural path with a 60 ns input delay fails the row
-     - not built
+     - ``tests/gm_window_post.test`` gm-post-1.3 (a 60 ns input delay reads 30.08 dB with the
+       gain alone fitted)
+     - covered in the window post script
    * - T2
      - A fitted time shift also absorbs chopper timing faults of either sign.
      - false pass
      - No time shift in the row.
-     - behavioural records with PHI 40 ns late and with falling edges 30 ns late fail
-     - not built
+     - ``tests/gm_window_post.test`` gm-post-1.4
+     - covered in the window post script
    * - T3
      - Chip-weighting the OTA's own output noise over-reads it by the sum of squared chip
        steps in a window (about 18×).
@@ -290,9 +295,9 @@ Third review: the revised measure
      - Fitting on 16 windows biases the figure high (45.0 dB reads 45.56 dB).
      - false pass
      - The residual is scaled by N/(N − 1).
-     - ``tests/gm_sizing.test`` gm-measure-3.1 (the N/(N − 1) scaling); the Gm window post
-       script's planted 45.5 dB case
-     - scaling covered, bench not built
+     - ``tests/gm_sizing.test`` gm-measure-3.1; ``tests/gm_window_post.test`` gm-post-1.5 (an
+       uncorrelated 45.5 dB error reads under 46 dB on average over 200 seeds)
+     - covered
    * - T5
      - One gain and offset for both integrators while other static errors count in full.
      - inconsistent measure
@@ -321,15 +326,19 @@ Exploratory runs E2 and E3
        the peak signal and its flicker corner is near 50 kHz.
      - risk to a row
      - Chopper stabilisation removes flicker. Wide tails restore linearity.
-     - the Gm sizing script's noise and linearity terms; the Gm benches
-     - open
+     - the Gm sizing script's noise and linearity terms; ``tests/gm_benches.test``
+       gm-target-3.1 to 3.3
+     - open: see E3
    * - E3
      - With flicker removed and wide tails, the white floor at ss still reads −48.8 dB against
        the −50 dB budget.
      - risk to a row
      - A Gm-tracking bias or class-AB shares, chosen in the Gm sizing.
-     - ``design/gm_sizing.tcl`` at ss; the Gm noise bench
-     - open
+     - ``design/gm_sizing.tcl`` at ss (−48.78 dB); ``tests/gm_benches.test`` gm-target-3.3
+       (the schematic reads −48.68 dB at ss), gm-plant-4.1 (CHOP 0.25 µs off the grid reads
+       worse, 50.21 against 56.62 dB)
+     - open: the ss noise misses −50 dB by 1.3 dB, a known miss; a Gm-tracking share bias
+       (−50.2 dB by hand) or class-AB shares (−52.4 dB) is the next change
 
 Fourth review: the chopper-stabilised transconductor
 ----------------------------------------------------
@@ -359,9 +368,11 @@ Fourth review: the chopper-stabilised transconductor
      - breaks a row
      - Copies' effective delays matched within 0.25 ns, PHI within 2 ns of CHOP, one CHOP net
        routed mirror-symmetric to both un-choppers.
-     - ``tests/gm_sizing.test`` gm-delay-2.1 to 2.8; ``tests/frame_timing.test`` 4.14 to 4.18 (every
-       CHOP edge on the chip grid); planted skews in the Gm window bench
-     - budget and timing covered, bench not built
+     - ``tests/gm_sizing.test`` gm-delay-2.1 to 2.8; ``tests/frame_timing.test`` 4.14 to 4.18
+       (every CHOP edge on the chip grid); ``tests/gm_benches.test`` gm-plant-4.3 (copy B's
+       un-chopper clock 1 ns late adds 54.2 dB) and gm-plant-4.2 (PHI 10 ns behind CHOP)
+     - covered, except gm-plant-4.2, a known miss: PHI 10 ns late reads 54.24 dB because the
+       Gm's own 5.5 ns delay takes up that much of the lag (doc/gm.md)
    * - U3
      - At 76 CPU-s a chopped frame the CI table was three times short, and with CHOP the
        offset window must start on a CHOP edge.
@@ -370,8 +381,9 @@ Fourth review: the chopper-stabilised transconductor
        which removes flicker as well as 1 MHz does (ss −48.78 against −48.79 dB) with 20 %
        fewer edges.
      - ``tests/gm_sizing.test`` gm-noise-1.6, 1.7 (steering weight, offset window on a CHOP
-       edge); the frame cost printed by the benches
-     - choice covered, frame cost not measured
+       edge); ``tests/gm_benches.test`` gm-bench-2.1 (every run prints its frame cost: 85 to
+       102 CPU-s a chopped frame of the Gm at reltol 1e-5)
+     - covered for the Gm
    * - U4
      - The layout check named only PHI and PHIB, while CHOP and every net it drives switch at
        the virtual ground. 0.17 fF of differential coupling uses the whole offset budget.
