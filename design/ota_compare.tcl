@@ -117,7 +117,7 @@ proc ota_compare::hand_vs_sim {hand sim} {
                 set miss [expr {abs($off) > $tolerance}]
             }
         }
-        if {$miss} { lappend out [format "%s: simulated %g against %g by hand, outside %s %g" $name $s $h $kind $tolerance] }
+        if {$miss} { lappend out [format "%s: simulated %g against the hand figure %g, outside %s %g" $name $s $h $kind $tolerance] }
     }
     return $out
 }

@@ -338,7 +338,7 @@ Exploratory runs E2 and E3
        (the schematic reads −48.68 dB at ss), gm-plant-4.1 (CHOP 0.25 µs off the grid reads
        worse, 50.21 against 56.62 dB)
      - open: the ss noise misses −50 dB by 1.3 dB, a known miss; a Gm-tracking share bias
-       (−50.2 dB by hand) or class-AB shares (−52.4 dB) is the next change
+       (−50.2 dB in the hand analysis) or class-AB shares (−52.4 dB) is the next change
 
 Fourth review: the chopper-stabilised transconductor
 ----------------------------------------------------

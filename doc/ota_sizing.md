@@ -159,7 +159,7 @@ the flicker noise.
   offset of a symmetric layout, but the mismatch rows (`integ_error_mismatch`,
   `output_offset`) will read it unless the reset stores the offset, for example on a series
   input capacitor.
-- **CMFB loop.** The common-mode loop runs through both stages and was not analysed by hand.
+- **CMFB loop.** The common-mode loop runs through both stages and is not in the hand analysis.
   From the latched state the flat runs overshoot to 1.34 V and settle at VCM within 1 µs
   without ringing, but the schematic needs its own common-mode step and a check at the ends
   of the swing, where the CMFB pairs switch fully and their gain falls.
