@@ -10,8 +10,9 @@ Shielding, symmetry and supply rejection are the point.
 2. **One path of a parallel segmented compressive-sensing front-end**: a chopper-stabilised
    transconductor, a Bernoulli ±1 chopper and a ping-pong integrator with two-stage OTAs,
    built only from the primitives and laid out in a guard ring with shielded chip-clock lines.
-   The hand sizing is done (`design/`, `doc/ota_sizing.md`, `doc/gm_sizing.md`); the
-   schematics, benches and layout are not built yet.
+   The hand sizing is done, and the OTA and the transconductor with its choppers are drawn
+   and measured on the schematic. The integrator, the whole path and the layout are not
+   built yet.
 3. **A two-port 8 × 8 register file** on an 8T bitcell (not built yet).
 4. **Views**: LEF, Verilog-A, Verilog, Liberty, datasheet (not built yet).
 
@@ -143,7 +144,7 @@ ngspice prints `ron_low = 1.197937e+03` and `ron_high = 2.535958e+03` (Ω at tt,
 1.8 V). The square law gives 720 Ω and 1790 Ω with a threshold of 0.7 V. It reads low because
 it leaves out the short channel's series resistance. `tests/own_cell.test` runs these steps.
 
-## The path's hand sizing
+## The path so far
 
 `make sizing` runs `design/gm_sizing.tcl` (the chopper-stabilised transconductor, about 45 s of
 ngspice), `design/ota_sizing.tcl` (the two-stage OTA from the gm/Id tables) and
@@ -152,6 +153,23 @@ Each sizing script writes `design/sizes/NAME.tcl`, which names the library gener
 parameters of every device, so the schematic and the layout read the same sizes. The design
 notes are `doc/gm_sizing.md` and `doc/ota_sizing.md`. The path's ports and timing are in
 `doc/path_ports.md`.
+
+The OTA (`xschem/ota.sch`, `doc/ota.md`) is drawn from the OTA's sizes file, and signoff
+judges its rows on the schematic with the benches `ota_ac` and `ota_step` until the layout
+exists. The transconductor and the copy chopper (`xschem/gm.sch`, `xschem/chopper.sch`,
+`doc/gm.md`) are written from the transconductor's sizes file by `design/gm_schematic.tcl`,
+and their benches `gm_ac`, `gm_window` and `gm_noise` run from `make test`
+(`tests/gm_benches.test`), because they judge no row yet.
+
+| figure on the schematic | tt | ss | ff | run |
+|---|---|---|---|---|
+| OTA DC gain (dB) | 75.89 | 74.71 | 76.44 | `make signoff` |
+| OTA phase margin (°) | 68.8 | 70.0 | 67.4 | `make signoff` |
+| OTA GBW (MHz, stretch 10) | 9.83 | 7.97 | 11.70 | `make signoff` |
+| Gm of each copy (µS) | 0.312 | 0.265 | 0.351 | `tclsh tests/all.tcl gm_benches` |
+| window error, transient alone (dB) | 56.62 | 53.54 | 52.19 | `tclsh tests/all.tcl gm_benches` |
+| chip-weighted noise (dB) | −50.46 | −48.68 | −51.68 | `tclsh tests/all.tcl gm_benches` |
+| window error with noise (dB) | 49.41 | 47.28 | 48.83 | `tclsh tests/all.tcl gm_benches` |
 
 ## Frame timing
 
