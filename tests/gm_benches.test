@@ -40,14 +40,21 @@ lappend runs window_phi_late [dict get $decks window] tt [list [file join $plant
 lappend runs window_unchop_b_late [file join $plants unchop_b_late.spice] tt \
     [list $controls $input [file join $plants unchop_b_late_clock.spice]]
 
-# A run whose deck is unchanged keeps its figures; the others run, two at a time.
+# A run whose deck and included files are unchanged keeps its figures; the others run, two
+# at a time. The included controls are compared by content, because a new timing keeps their paths.
 set pending {}
 foreach {name deck corner includes} $runs {
     set dir [file join $gmdir $name]
     set figures [file join $gmdir $name.figures]
+    set stamp [file join $gmdir $name.stamp]
     set text [gm_bench::deck_text $deck $corner $includes]
-    if {[file exists $figures] && [file exists [file join $dir bench.sp]] && [slurp [file join $dir bench.sp]] eq $text} continue
+    append text {*}[lmap path $includes {slurp $path}]
+    if {[file exists $figures] && [file exists $stamp] && [slurp $stamp] eq $text} continue
     file delete -force $figures
+    file mkdir $gmdir
+    set f [open $stamp w]
+    puts -nonewline $f $text
+    close $f
     lappend pending [list tclsh benches/gm_bench.tcl $deck $corner $dir {*}$includes > $figures.part && mv $figures.part $figures]
 }
 while {[llength $pending]} {
