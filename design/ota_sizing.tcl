@@ -660,7 +660,7 @@ proc ota_sizing::table {d} {
         {gbw_mhz "unity-gain frequency, 1 pF a side" MHz %.2f}
         {pm_deg "phase margin, 1 pF a side" deg %.1f}
         {pm_reset_deg "phase margin in reset" deg %.1f}
-        {swing_diff_v "linear swing at 1.62 V, differential" V %.3f}
+        {swing_diff_v "swing headroom at 1.62 V, differential" V %.3f}
         {noise_in_nv_rthz "input noise, white, differential" nV/rtHz %.1f}
         {noise_held_uv_rms "OTA noise held on the output" uV %.1f}
         {offset_sigma_mv "input offset, sigma" mV %.2f}

@@ -271,8 +271,8 @@ proc path_budget::main {argv} {
     # the integrator's swing against the transconductor's full-scale output
     set need [number $gm swing_diff_v $gm_path]
     set have [number $ota swing_diff_v $ota_path]
-    puts [format "swing: the Gm needs %.3f V differential, the OTA holds %.3f V (its least corner)" $need $have]
-    if {$need > $have} { error [format "path_budget: the transconductor's full scale, %.3f V, exceeds the OTA's linear swing, %.3f V" $need $have] }
+    puts [format "swing: the Gm needs %.3f V differential, the OTA has %.3f V of headroom (its least corner)" $need $have]
+    if {$need > $have} { error [format "path_budget: the transconductor's full scale, %.3f V, exceeds the OTA's swing headroom, %.3f V" $need $have] }
     puts ""
 
     set row_db [spec_limit integ_error min]

@@ -1,9 +1,9 @@
 Design review
 =============
 
-Each finding of the plan's reviews, and of our own runs on the library, is kept here with the
-case that fails, how much it matters, what we changed (or why nothing), and the test or run
-that covers it. A finding whose part is not built yet names the test or run that will cover it,
+Each finding of the plan's reviews, and of our own runs on the library and the drawn blocks,
+is kept here with the case that fails, how much it matters, what we changed (or why nothing),
+and the test or run that covers it. A finding whose part is not built yet names the test or run that will cover it,
 and its state says so. Severity is one of: breaks a row (a binding row fails on a correct-looking
 design), false pass (a broken design would pass), false fail (a sound design would fail),
 budget (CPU time or current), or usability.
@@ -424,7 +424,42 @@ Found while building the library
      - signoff extracts wire resistance only where a cell's netlist holds devices, so a
        wires-only fixture was judged on capacitance alone.
      - false pass
-     - The crosstalk fixture carries its own 1 pF MiM loads. signoff's figure is about 6 times
-       a distributed ladder's (20.3 against 3.1 µV), which is pessimistic.
+     - The crosstalk fixture carries its own 1 pF MiM loads. At the same 100 ps step,
+       signoff's figure is about 6 times a distributed ladder's (20.3 against 3.1 µV).
      - the fixture's lvs and pex; ``tests/cases/shield_rc_ladder.sp``
      - covered
+
+Found on the drawn blocks
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - I26-1
+     - The drawn chopper has no switch on INTx, so a dumped copy still feeds the virtual
+       ground in hold.
+     - breaks a row
+     - Open: a gate on INTx beside each dump gate.
+     - the integ bench
+     - open
+   * - I26-2
+     - The OTA's CMFB pairs lose the output common mode well inside the swing headroom, so at
+       full-scale output the lower output reaches VSS.
+     - breaks a row
+     - Open: a CMFB whose range covers full scale.
+     - the integ bench
+     - open
+   * - I26-3
+     - Under mismatch the transconductor's copies differ in gain, which chopping does not
+       remove. Each share is one weak-inversion unit.
+     - breaks a stretch row
+     - Open: more area in the shares.
+     - ``integ_error_mismatch``
+     - open

@@ -124,11 +124,11 @@ test budget-terms-2.7 {a figure missing from the Gm sizes file fails naming it} 
     path_budget::corner_terms [path_budget::read_sizes $fixture ota_sizes] [path_budget::read_sizes $path gm_sizes] ss [list $fixture $path]
 } -returnCodes error -match glob -result {*gm_short.tcl holds no noise_db_ss*}
 
-test budget-swing-2.8 {a Gm full scale just past the OTA's linear swing is refused; just inside runs} -body {
+test budget-swing-2.8 {a Gm full scale just past the OTA's swing headroom is refused; just inside runs} -body {
     set wide [gm_with wide swing_diff_v 1.092]
     set fits [gm_with fits swing_diff_v 1.090]
     set r [catch {exec tclsh [file join $root design path_budget.tcl] -ota $fixture -gm $wide} m]
-    list $r [string match {*full scale, 1.092 V, exceeds the OTA's linear swing, 1.091 V*} $m] \
+    list $r [string match {*full scale, 1.092 V, exceeds the OTA's swing headroom, 1.091 V*} $m] \
         [catch {exec tclsh [file join $root design path_budget.tcl] -ota $fixture -gm $fits}]
 } -result {1 1 0}
 

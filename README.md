@@ -100,15 +100,16 @@ All from `signoff run signoff/primitives.toml`, extracted, at the 18 points (tt,
 | `tgate_ron` (worst over inputs 0.8 to 1.0 V) | `tgate_n1p5_p3p0_l0p15` | 130.4 kΩ at 0.865 V | ≤ 200 kΩ | ss, 0 °C, 1.62 V | 1.52 kΩ |
 | `mirror_ratio_error` (outputs at 0.9 V) | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` | 0.082 % | ≤ 1 % | ff, 0 °C | 0.008 % |
 | `cap_ratio_error` | `capmim_array_4x4_g4_4_4_4_w11p0_l11p0` | 0.104 % | ≤ 0.5 % | ff, 0 °C, 1.62 V | 0.081 % |
-| `shield_crosstalk` (with the wires' resistance) | `shield_xtalk_m2pl_w0p2_s0p2_100um` | 20.3 µV | ≤ 200 µV | ff, 0 °C, 1.98 V | 16.2 µV |
+| `shield_crosstalk` (with the wires' resistance, P stepped in 100 ps) | `shield_xtalk_m2pl_w0p2_s0p2_100um` | 20.3 µV | ≤ 200 µV | ff, 0 °C, 1.98 V | 16.2 µV |
 | `diffpair_offset` (stretch, mean ± 3σ, 4 µA tail) | `diffpair_cc_n_w1p0_l1p0_nf8` | −6.10 to +6.70 mV | none | tt | |
 | `mirror_ratio_mismatch` (stretch, mean ± 3σ) | `mirror_id_n_w0p5_l20p0_r1x1x1x1_u4` | −2.12 to +2.29 %, missed | ≤ 1 % | tt | |
 
 The former 1/2 µm chopper switch reads 206.2 kΩ at 0.855 V at ss, 0 °C, 1.62 V, which is why
 the chopper moved to 1.5/3 µm (`doc/library.md`, with the charge this costs). The crosstalk
-figure is pessimistic: a distributed ladder of the same route reads 3.1 µV at the load
-(`ngspice -b tests/cases/shield_rc_ladder.sp`, finding I5-1 of the review table). The shield
-fault's copy reads 6832 to 10552 µV.
+figure is for a 100 ps step on P and grows with the edge rate, so a strong kit buffer driving
+the route couples more. At the same step a distributed ladder of the route reads 3.1 µV at the
+load (`ngspice -b tests/cases/shield_rc_ladder.sp`, finding I5-1 of the review table). The
+shield fault's copy reads 6832 to 10552 µV.
 
 ## Using the library in your own design
 
@@ -167,9 +168,9 @@ and their benches `gm_ac`, `gm_window` and `gm_noise` run from `make test`
 | OTA phase margin (°) | 68.8 | 70.0 | 67.4 | `make signoff` |
 | OTA GBW (MHz, stretch 10) | 9.83 | 7.97 | 11.70 | `make signoff` |
 | Gm of each copy (µS) | 0.312 | 0.265 | 0.351 | `tclsh tests/all.tcl gm_benches` |
-| window error, transient alone (dB) | 56.62 | 53.54 | 52.19 | `tclsh tests/all.tcl gm_benches` |
+| window error, transient alone, into ideal integrators with ideal integrate switches, which the drawn chopper lacks (dB) | 56.62 | 53.54 | 52.19 | `tclsh tests/all.tcl gm_benches` |
 | chip-weighted noise (dB) | −50.46 | −48.68 | −51.68 | `tclsh tests/all.tcl gm_benches` |
-| window error with noise (dB) | 49.41 | 47.28 | 48.83 | `tclsh tests/all.tcl gm_benches` |
+| window error with noise, the same integrators (dB) | 49.41 | 47.28 | 48.83 | `tclsh tests/all.tcl gm_benches` |
 
 ## Frame timing
 

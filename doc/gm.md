@@ -14,6 +14,10 @@ each copy. `chopper.sch` is one copy's chopper, four transmission gates of the l
 chopper size (two straight on PHI, two crossed on PHIB), and that copy's two dump switches to
 VCM, on INTx_B, so a copy is never left open. The path places it twice.
 
+`chopper.sch` has no switch on INTx. While the dump conducts, the PHI gates still join the
+copy to the virtual ground, so the held sample keeps integrating and fails `integ_error`. The
+benches' ideal integrate switches stand in for the missing gate.
+
 | port of gm | what it is |
 |---|---|
 | VDD, VSS | supply |
@@ -88,7 +92,7 @@ The hand figures are those of `tclsh design/gm_sizing.tcl`.
 | figure | unit | tt | ss | ff | hand (tt / ss / ff) |
 |---|---|---:|---:|---:|---|
 | Gm, copy A and copy B | µS | 0.3120 | 0.2645 | 0.3509 | 0.312 / 0.265 / 0.351 |
-| A/B gain difference | % | < 1e-10 | < 1e-10 | < 1e-10 | |
+| A/B gain difference, without mismatch | % | < 1e-10 | < 1e-10 | < 1e-10 | |
 | delay at 121 kHz | ns | 5.48 | 5.98 | 5.09 | 5.30 / 5.55 / 5.05 |
 | delay at 200 kHz less delay at 1 kHz | ns | 0.000 | −0.001 | 0.000 | |
 | window error, transient alone | dB | 56.62 | 53.54 | 52.19 | distortion −71.0 / −71.1 / −60.8, delay −58.7 / −58.4 / −59.0 |
@@ -107,6 +111,10 @@ The delay is 0.05 to 0.4 ns longer than the hand's, the copy choppers' share, an
 1 kHz to 200 kHz within 0.01 ns. `tests/gm_benches.test` compares Gm, delay and noise at tt
 with the sizes file, Gm and delay within 30 % and noise within 1.5 dB, so that a factor of 2
 either way fails; a planted factor of 2 each way does.
+
+Under device mismatch the copies' gains differ enough to fail `integ_error_mismatch`. Each
+copy's share is one 2-finger 0.42/2 µm unit of the divider in weak inversion, and chopping does
+not remove a gain difference between the copies.
 
 A frame of `tb_gm_window` costs 86 to 98 CPU s at reltol 1e-5. A run at reltol 1e-6 read
 47.86 dB at ss against 47.85 dB at 1e-5 (the 42 nA design) and took 148 s. The three corners and the

@@ -99,10 +99,11 @@ Output of `tclsh design/gm_sizing.tcl`:
 | supply current with CMFB, bias and IBIAS | µA | 13.17 | 13.16 | 13.22 |
 
 The Gm spread is 1.33 (ff over ss), and the full-scale output at ff is 1.083 V differential,
-inside the OTA's linear swing (1.125 V at ss, 1.164 V at ff). The density falls from 10 Hz to
-a minimum near 1 MHz and rises again above a few MHz, where the output stacks' middle node
-stops cascoding, so the white figure taken at 20 MHz reads higher than the weighted one. The
-run takes 35 to 50 s (three ngspice runs, one thread, and the weighting in Tcl).
+inside the OTA's swing headroom (1.125 V at ss, 1.164 V at ff) but not inside what its CMFB
+holds (doc/ota_sizing.md, "Swing margin"). The density falls from 10 Hz to a minimum near
+1 MHz and rises again above a few MHz, where the output stacks' middle node stops cascoding,
+so the white figure taken at 20 MHz reads higher than the weighted one. The run takes 35 to
+50 s (three ngspice runs, one thread, and the weighting in Tcl).
 
 ## The noise floor at ss
 

@@ -19,9 +19,9 @@ digital control comes with its complement. The figures below come from
 | IBIAS | current in | 1 µA into the pin | the only reference; tails, PMOS feeds and the OTAs' 1 µA bias inputs are mirrored from it |
 | PHI, PHIB | digital in | VDD level | the chip sequence (200 kHz chip clock), driving both signal choppers at the virtual grounds |
 | CHOP, CHOPB | digital in | VDD level | the stabilisation clock, 800 kHz, driving the input chopper and both un-choppers |
-| INTA, INTA_B, INTB, INTB_B | digital in | VDD level | integrate (INTx high) and dump to VCM (INTx_B high) of copy A and B |
-| RSTA, RSTA_B, RSTB, RSTB_B | digital in | VDD level | reset of integrator A and B in unity feedback; hold is INTx = RSTx = 0 |
-| OUTAP, OUTAN, OUTBP, OUTBN | analog out | ±0.54 V a side around the OTA's output common mode at full scale (1.083 V differential at ff) | the held samples of integrator A (even windows) and B (odd windows) |
+| INTA, INTA_B, INTB, INTB_B | digital in | VDD level | integrate (INTx high) and dump to VCM (INTx_B high) of copy A and B; the drawn chopper has no gate on INTx |
+| RSTA, RSTA_B, RSTB, RSTB_B | digital in | VDD level | reset of integrator A and B in unity feedback; hold is INTx = RSTx = 0, in which the drawn chopper does not isolate the virtual grounds |
+| OUTAP, OUTAN, OUTBP, OUTBN | analog out | ±0.54 V a side around the OTA's output common mode at full scale (1.083 V differential at ff) | the held samples of integrator A (even windows) and B (odd windows); the drawn OTA does not hold the full-scale swing about its output common mode |
 
 ## Timing at the pins
 
