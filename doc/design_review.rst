@@ -3,10 +3,10 @@ Design review
 
 Each finding of the plan's reviews, and of our own runs on the library and the drawn blocks,
 is kept here with the case that fails, how much it matters, what we changed (or why nothing),
-and the test or run that covers it. A finding whose part is not built yet names the test or run that will cover it,
-and its state says so. Severity is one of: breaks a row (a binding row fails on a correct-looking
-design), false pass (a broken design would pass), false fail (a sound design would fail),
-budget (CPU time or current), or usability.
+and the test or run that covers it. A finding whose part is not built yet names the test or run
+that will cover it, and its state says so. Severity is one of: breaks a row (a binding row fails
+on a correct-looking design), false pass (a broken design would pass), false fail (a sound
+design would fail), budget (CPU time or current), or usability.
 
 First review of the plan
 ------------------------
